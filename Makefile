@@ -1,0 +1,47 @@
+IVERILOG = iverilog -g2012
+VVP      = vvp -n
+
+RTL   = rtl/rs_control_pkg.sv rtl/rs_gray_counter.sv rtl/rs_channel_latch.sv rtl/rs_control.sv
+MODEL = model/rs_model.sv
+CHECK = tb/rs_check_pkg.sv
+
+.PHONY: rtl logic-bench flow-bench test clean
+
+rtl: build/rtl/rs_control_cosim.vvp
+
+build/rtl/rs_control_cosim.vvp: $(RTL) rtl/rs_control_cosim.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -s rs_control_cosim -o $@ $^
+
+build/tb/rs_control_tb.vvp: $(RTL) $(MODEL) $(CHECK) tb/rs_control_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -s rs_control_tb -o $@ $^
+
+build/model/rs_sweep.vvp: $(MODEL) model/rs_sweep.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -s rs_sweep -o $@ $^
+
+build/test/rs_check_test.vvp: $(CHECK) tests/rs_check_test.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -s rs_check_test -o $@ $^
+
+build/test/rs_model_test.vvp: $(MODEL) tests/rs_model_test.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -s rs_model_test -o $@ $^
+
+# figures only on stdout, and a run that stops early fails
+logic-bench: build/tb/rs_control_tb.vvp
+	$(VVP) $< +params=tests/cases/logic.params > build/tb/logic.log; status=$$?; \
+	  cat build/tb/logic.log; test $$status -eq 0 && grep -q "^conversions = " build/tb/logic.log
+
+flow-bench:
+	flow/run.sh
+
+test: build/rtl/rs_control_cosim.vvp build/model/rs_sweep.vvp build/test/rs_check_test.vvp build/test/rs_model_test.vvp
+	$(VVP) build/test/rs_check_test.vvp
+	$(VVP) build/test/rs_model_test.vvp +params=tests/cases/model_ideal.params
+	$(VVP) build/test/rs_model_test.vvp +defaults
+	python3 -m unittest discover -s tests -p "test_*.py"
+
+clean:
+	rm -rf build/rtl build/tb build/model build/test build/flow

@@ -1,0 +1,62 @@
+# Real-number model
+
+rs_model.sv describes the channel's analog part and its count in real numbers. The ramp rises
+from the conversion start (rst falling) as
+
+v(t) = v0 + slope t + curvature t^2 + step_v m(t)
+
+where m(t) is the number of loads that have tripped by time t. A load trips when the ramp
+passes its level, and a load at or below v0 is high before the start and gives no step. The
+comparator trips where v(t) reaches
+
+vhold + vos + shift(vhold) + noise
+
+and the count is latched td(vhold) later, with
+
+shift(v) = shift_0 + shift_1 v + shift_2 v^2 + shift_3 v^3
+td(v) = td_0 + td_1 v + td_2 v^2 + td_3 v^3
+
+A latch between the n-th and the (n+1)-th clock edge after the start gives code n. A latch
+after edge 1024, a trip after the window (the ramp is reset at edge 1024) and a threshold at or
+below v0 (no rising edge) all give overflow, which the model returns as code 1024.
+
+## Parameters
+
+They are read at time zero from the file named by `+params=FILE`, one "name value" pair a
+line in SI units. Blank lines and lines that begin with # are skipped. A missing file, an
+unknown name or a line that is not a name and one number stops the simulation with an error.
+
+| name | default | unit | meaning |
+|---|---|---|---|
+| clock_period | 16e-9 | s | count clock period |
+| v0 | 8e-3 | V | ramp at the conversion start |
+| slope | 24414.0625 | V/s | ramp slope |
+| curvature | 0 | V/s^2 | ramp curvature |
+| step_v | 10e-6 | V | ramp step at each load's trip |
+| loads | 15 | | loads in use, 0 to 15 |
+| load_1 ... load_15 | 50e-3 + 25e-3 (i - 1) | V | trip level of load i |
+| vos | 0 | V | comparator offset |
+| shift_0 ... shift_3 | 0 | V/V^k | trip shift against vhold |
+| td_0 ... td_3 | 60e-9, 0, 0, 0 | s/V^k | latch delay against vhold |
+| noise_v | 0.1e-3 | V rms | input-referred noise, one draw a conversion |
+| noise | 1 | | 0 switches the noise off |
+| seed | 1 | | noise seed |
+
+## Functions
+
+| function | returns |
+|---|---|
+| code_of(vhold) | code 0 to 1023, or 1024 for overflow, with one noise draw |
+| latch_time(vhold, noise_draw) | latch time after the start in s, or NO_EDGE (-1) |
+| count_of(latch) | code of a latch time |
+| noise_draw() | one noise sample in V, 0 with the noise off |
+| threshold(vhold, noise_draw) | comparator trip level in V |
+
+## Sweep
+
+rs_sweep.sv steps vhold from 0 V in 1/16 LSB (24.4140625 uV) with the noise off and prints one
+"vhold_v code" line a step, with code 1024 for overflow. Steps below the ramp's start read
+overflow in the logic and are left out, so the first line is the first step that converts. The
+sweep stops at the first overflow after a converted step and closes with "end STEPS", where
+STEPS counts the lines before it, so a truncated output is detected. It is built by
+`make build/model/rs_sweep.vvp` and run as `vvp -n build/model/rs_sweep.vvp +params=FILE`.
