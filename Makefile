@@ -5,9 +5,13 @@ RTL   = rtl/rs_control_pkg.sv rtl/rs_gray_counter.sv rtl/rs_channel_latch.sv rtl
 MODEL = model/rs_model.sv
 CHECK = tb/rs_check_pkg.sv
 
-.PHONY: rtl logic-bench flow-bench test clean
+.PHONY: all rtl model logic-bench flow-bench test clean
+
+all: rtl model
 
 rtl: build/rtl/rs_control_cosim.vvp
+
+model: build/model/rs_sweep.vvp
 
 build/rtl/rs_control_cosim.vvp: $(RTL) rtl/rs_control_cosim.sv
 	@mkdir -p $(@D)

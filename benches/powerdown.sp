@@ -1,0 +1,32 @@
+powerdown: analog supply current with the channel held off by its control
+.include cells/rs_channel.spice
+.include benches/rs_bench.spice
+.options method=gear reltol=1e-4
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* enable stays low for the whole run
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rs_control_cosim.vvp"]
+xsources vdda vddd clk iref rst_n en start rs_bench_sources ten=1
+xtrim vdda trim0 trim1 trim2 trim3 rs_bench_trim
+vin vinsrc 0 200m
+rin vinsrc vin 2k
+
+* channel and its control
+xchannel vdda vddd 0 iref trim0 trim1 trim2 trim3 vin pd smp rst cmp ramp rs_channel
+xcontrol vddd clk rst_n en start cmp pd smp rst ready valid ovf
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 rs_bench_control
+
+.save i(vdda) v(pd)
+
+.control
+tran 2n 6u 0 10n
+
+* taken from the transient, since a failed operating point would hide a stuck node
+meas tran ipd avg i(vdda) from=4u to=6u
+let i_na = -ipd*1e9
+print i_na
+.endc
+.end

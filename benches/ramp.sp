@@ -1,0 +1,158 @@
+ramp slope, curvature and load step
+
+* supplies and reference
+vdda vdda 0 {vdd}
+iref 0 refout 500n
+rrefout refout 0 20meg
+rrefser refout iref 10k
+
+* controls through kit buffers on vdda
+vpd pdsource 0 0
+rpd pdsource pdin 1k
+xpdbuf pd pdin vdda 0 sg13g2_buf_1
+vrst rstsource 0 pulse({vdd} 0 2u 0.5n 0.5n 40u 80u)
+rrst rstsource rstin 1k
+xrstbuf rst rstin vdda 0 sg13g2_buf_1
+
+* trim 1000
+vtrimhigh trimhigh 0 {vdd}
+rtrim3 trimhigh trim3 10k
+rtrim2 0 trim2 10k
+rtrim1 0 trim1 10k
+rtrim0 0 trim0 10k
+
+* blocks
+xbias vdda 0 iref pd vbp vbpc rs_bias
+xramp vdda 0 vbp vbpc rst trim0 trim1 trim2 trim3 ramp rs_ramp
+
+* channel comparator, held above full scale
+vhold holdlevel 0 0.6
+rhold holdlevel hold0 10k
+xchannel vdda 0 vbp ramp hold0 preout0 rs_preamp
+xchannelstage vdda 0 vbp pd preout0 cmp0 rs_stage2
+
+* The load comparators take their own bias, as the other channels would. On the
+* ramp's vbp their stage-2 edges kick vbp and the ramp current far harder than
+* their inputs kick the ramp.
+irefload 0 refoutload 500n
+rrefoutload refoutload 0 20meg
+rrefserload refoutload irefload 10k
+xbiasload vdda 0 irefload pd vbpload vbpcload rs_bias
+
+* 15 load comparators, held at vload
+.param vload=0.6
+vload loadlevel 0 {vload}
+rload1 loadlevel hold1 10k
+xload1 vdda 0 vbpload ramp hold1 preout1 rs_preamp
+xloadstage1 vdda 0 vbpload pd preout1 cmp1 rs_stage2
+rload2 loadlevel hold2 10k
+xload2 vdda 0 vbpload ramp hold2 preout2 rs_preamp
+xloadstage2 vdda 0 vbpload pd preout2 cmp2 rs_stage2
+rload3 loadlevel hold3 10k
+xload3 vdda 0 vbpload ramp hold3 preout3 rs_preamp
+xloadstage3 vdda 0 vbpload pd preout3 cmp3 rs_stage2
+rload4 loadlevel hold4 10k
+xload4 vdda 0 vbpload ramp hold4 preout4 rs_preamp
+xloadstage4 vdda 0 vbpload pd preout4 cmp4 rs_stage2
+rload5 loadlevel hold5 10k
+xload5 vdda 0 vbpload ramp hold5 preout5 rs_preamp
+xloadstage5 vdda 0 vbpload pd preout5 cmp5 rs_stage2
+rload6 loadlevel hold6 10k
+xload6 vdda 0 vbpload ramp hold6 preout6 rs_preamp
+xloadstage6 vdda 0 vbpload pd preout6 cmp6 rs_stage2
+rload7 loadlevel hold7 10k
+xload7 vdda 0 vbpload ramp hold7 preout7 rs_preamp
+xloadstage7 vdda 0 vbpload pd preout7 cmp7 rs_stage2
+rload8 loadlevel hold8 10k
+xload8 vdda 0 vbpload ramp hold8 preout8 rs_preamp
+xloadstage8 vdda 0 vbpload pd preout8 cmp8 rs_stage2
+rload9 loadlevel hold9 10k
+xload9 vdda 0 vbpload ramp hold9 preout9 rs_preamp
+xloadstage9 vdda 0 vbpload pd preout9 cmp9 rs_stage2
+rload10 loadlevel hold10 10k
+xload10 vdda 0 vbpload ramp hold10 preout10 rs_preamp
+xloadstage10 vdda 0 vbpload pd preout10 cmp10 rs_stage2
+rload11 loadlevel hold11 10k
+xload11 vdda 0 vbpload ramp hold11 preout11 rs_preamp
+xloadstage11 vdda 0 vbpload pd preout11 cmp11 rs_stage2
+rload12 loadlevel hold12 10k
+xload12 vdda 0 vbpload ramp hold12 preout12 rs_preamp
+xloadstage12 vdda 0 vbpload pd preout12 cmp12 rs_stage2
+rload13 loadlevel hold13 10k
+xload13 vdda 0 vbpload ramp hold13 preout13 rs_preamp
+xloadstage13 vdda 0 vbpload pd preout13 cmp13 rs_stage2
+rload14 loadlevel hold14 10k
+xload14 vdda 0 vbpload ramp hold14 preout14 rs_preamp
+xloadstage14 vdda 0 vbpload pd preout14 cmp14 rs_stage2
+rload15 loadlevel hold15 10k
+xload15 vdda 0 vbpload ramp hold15 preout15 rs_preamp
+xloadstage15 vdda 0 vbpload pd preout15 cmp15 rs_stage2
+
+.options method=gear reltol=1e-4
+.save v(ramp) v(rst) v(vdda) v(cmp1)
+
+.control
+tran 4n 19u
+set first = $curplot
+meas tran supply find v(vdda) at=1u
+let half = supply/2
+meas tran start when v(rst)=$&half fall=1
+meas tran rest find v(ramp) at=1.9u
+set halfvalue = $&half
+set startvalue = $&start
+set restvalue = $&rest
+
+* second run, the 15 loads all trip near 0.2 v
+alterparam vload=0.2
+reset
+tran 4n 19u
+meas tran trip when v(cmp1)=$halfvalue rise=1
+let early = trip - 6u
+let late = trip + 2u
+meas tran early2 find v(ramp) at=$&early
+meas tran late2 find v(ramp) at=$&late
+set earlyvalue = $&early
+set latevalue = $&late
+set early2value = $&early2
+set late2value = $&late2
+
+* The step a load gives is the change of the ramp from 6 us before to 2 us
+* after the trip against the first run, because the inputs give up most of
+* their charge over the last 0.1 v before they trip.
+setplot $first
+meas tran early1 find v(ramp) at=$earlyvalue
+meas tran late1 find v(ramp) at=$latevalue
+let ramp_step_uv = 1e6*(($late2value - late1) - ($early2value - early1))/15
+print ramp_step_uv
+
+* least-squares fit of the first run on a 4 ns grid, by orthogonal polynomials
+linearize v(ramp)
+let lsb = 390.625e-6
+let window = 16.384e-6
+let x = time - $startvalue
+let inside = (x ge 0) and (x le window)
+let count = mean(inside)*length(inside)
+let mx = mean(inside*x)*length(x)/count
+let mxx = mean(inside*x*x)*length(x)/count
+let q1 = x - mx
+let b = mean(inside*q1*x*x)/mean(inside*q1*q1)
+let q2 = x*x - mxx - b*q1
+let a0 = mean(inside*v(ramp))*length(x)/count
+let a1 = mean(inside*v(ramp)*q1)/mean(inside*q1*q1)
+let a2 = mean(inside*v(ramp)*q2)/mean(inside*q2*q2)
+
+* Deviation is taken from the second count on, since the release transient of
+* the first 16 ns lies below every input.
+let settled = (x ge 16n) and (x le window)
+let deviation = settled*(v(ramp) - a0 - a1*q1)
+let devmax = vecmax(deviation)
+let devmin = vecmin(deviation)
+
+let ramp_v0_mv = 1e3*(a0 - a1*mx + a2*(b*mx - mxx))
+let ramp_slope_mv_us = 1e-3*a1
+let ramp_k = a2
+let ramp_curv_lsb = (abs(devmax) + abs(devmin) + abs(abs(devmax) - abs(devmin)))/(2*lsb)
+let ramp_rest_mv = 1e3*$restvalue
+print ramp_v0_mv ramp_slope_mv_us ramp_k ramp_curv_lsb ramp_rest_mv
+.endc
+.end

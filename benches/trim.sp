@@ -1,0 +1,194 @@
+ramp slope trim search
+
+* supplies and reference
+vdda vdda 0 {vdd}
+iref 0 refout 500n
+rrefout refout 0 20meg
+rrefser refout iref 10k
+
+* controls through kit buffers on vdda
+vpd pdsource 0 0
+rpd pdsource pdin 1k
+xpdbuf pd pdin vdda 0 sg13g2_buf_1
+vrst rstsource 0 pulse({vdd} 0 0.5u 0.5n 0.5n 40u 80u)
+rrst rstsource rstin 1k
+xrstbuf rst rstin vdda 0 sg13g2_buf_1
+
+* trim pins, set by the search
+.param level0=0 level1=0 level2=0 level3=0
+vtrim0 trimsource0 0 {level0}
+vtrim1 trimsource1 0 {level1}
+vtrim2 trimsource2 0 {level2}
+vtrim3 trimsource3 0 {level3}
+rtrim0 trimsource0 trim0 10k
+rtrim1 trimsource1 trim1 10k
+rtrim2 trimsource2 trim2 10k
+rtrim3 trimsource3 trim3 10k
+
+* blocks
+xbias vdda 0 iref pd vbp vbpc rs_bias
+xramp vdda 0 vbp vbpc rst trim0 trim1 trim2 trim3 ramp rs_ramp
+
+* channel comparator, held above full scale
+vhold holdlevel 0 0.6
+rhold holdlevel hold0 10k
+xchannel vdda 0 vbp ramp hold0 preout0 rs_preamp
+xchannelstage vdda 0 vbp pd preout0 cmp0 rs_stage2
+
+* 15 load comparators on their own bias, held above full scale
+irefload 0 refoutload 500n
+rrefoutload refoutload 0 20meg
+rrefserload refoutload irefload 10k
+xbiasload vdda 0 irefload pd vbpload vbpcload rs_bias
+vload loadlevel 0 0.6
+rload1 loadlevel hold1 10k
+xload1 vdda 0 vbpload ramp hold1 preout1 rs_preamp
+xloadstage1 vdda 0 vbpload pd preout1 cmp1 rs_stage2
+rload2 loadlevel hold2 10k
+xload2 vdda 0 vbpload ramp hold2 preout2 rs_preamp
+xloadstage2 vdda 0 vbpload pd preout2 cmp2 rs_stage2
+rload3 loadlevel hold3 10k
+xload3 vdda 0 vbpload ramp hold3 preout3 rs_preamp
+xloadstage3 vdda 0 vbpload pd preout3 cmp3 rs_stage2
+rload4 loadlevel hold4 10k
+xload4 vdda 0 vbpload ramp hold4 preout4 rs_preamp
+xloadstage4 vdda 0 vbpload pd preout4 cmp4 rs_stage2
+rload5 loadlevel hold5 10k
+xload5 vdda 0 vbpload ramp hold5 preout5 rs_preamp
+xloadstage5 vdda 0 vbpload pd preout5 cmp5 rs_stage2
+rload6 loadlevel hold6 10k
+xload6 vdda 0 vbpload ramp hold6 preout6 rs_preamp
+xloadstage6 vdda 0 vbpload pd preout6 cmp6 rs_stage2
+rload7 loadlevel hold7 10k
+xload7 vdda 0 vbpload ramp hold7 preout7 rs_preamp
+xloadstage7 vdda 0 vbpload pd preout7 cmp7 rs_stage2
+rload8 loadlevel hold8 10k
+xload8 vdda 0 vbpload ramp hold8 preout8 rs_preamp
+xloadstage8 vdda 0 vbpload pd preout8 cmp8 rs_stage2
+rload9 loadlevel hold9 10k
+xload9 vdda 0 vbpload ramp hold9 preout9 rs_preamp
+xloadstage9 vdda 0 vbpload pd preout9 cmp9 rs_stage2
+rload10 loadlevel hold10 10k
+xload10 vdda 0 vbpload ramp hold10 preout10 rs_preamp
+xloadstage10 vdda 0 vbpload pd preout10 cmp10 rs_stage2
+rload11 loadlevel hold11 10k
+xload11 vdda 0 vbpload ramp hold11 preout11 rs_preamp
+xloadstage11 vdda 0 vbpload pd preout11 cmp11 rs_stage2
+rload12 loadlevel hold12 10k
+xload12 vdda 0 vbpload ramp hold12 preout12 rs_preamp
+xloadstage12 vdda 0 vbpload pd preout12 cmp12 rs_stage2
+rload13 loadlevel hold13 10k
+xload13 vdda 0 vbpload ramp hold13 preout13 rs_preamp
+xloadstage13 vdda 0 vbpload pd preout13 cmp13 rs_stage2
+rload14 loadlevel hold14 10k
+xload14 vdda 0 vbpload ramp hold14 preout14 rs_preamp
+xloadstage14 vdda 0 vbpload pd preout14 cmp14 rs_stage2
+rload15 loadlevel hold15 10k
+xload15 vdda 0 vbpload ramp hold15 preout15 rs_preamp
+xloadstage15 vdda 0 vbpload pd preout15 cmp15 rs_stage2
+
+.options method=gear reltol=1e-4
+.save v(ramp) v(rst) v(vdda)
+
+.control
+set nominal = 24.414e3
+op
+set supplyvalue = $&v(vdda)
+set bestvalue = 1
+set bestcode = 0
+set firstslope = 0
+set lastslope = 0
+
+* short ramps, 3 us from the second count, for all 16 codes
+set code = 0
+while $code lt 16
+  let c = $code
+  let bit0 = c - 2*floor(c/2)
+  let bit1 = floor(c/2) - 2*floor(c/4)
+  let bit2 = floor(c/4) - 2*floor(c/8)
+  let bit3 = floor(c/8)
+  let l0 = bit0*$supplyvalue
+  let l1 = bit1*$supplyvalue
+  let l2 = bit2*$supplyvalue
+  let l3 = bit3*$supplyvalue
+  alterparam level0 = $&l0
+  alterparam level1 = $&l1
+  alterparam level2 = $&l2
+  alterparam level3 = $&l3
+  reset
+  tran 4n 3.6u
+  let half = $supplyvalue/2
+  meas tran start when v(rst)=$&half fall=1
+  let from = start + 16n
+  let to = start + 3.016u
+  set fromvalue = $&from
+  set tovalue = $&to
+  linearize v(ramp)
+  let inside = (time ge $fromvalue) and (time le $tovalue)
+  let count = mean(inside)*length(inside)
+  let mt = mean(inside*time)*length(time)/count
+  let q = inside*(time - mt)
+  let slope = mean(q*v(ramp))/mean(q*q)
+  let error = abs(slope/$nominal - 1)
+  if $code eq 0
+    set firstslope = $&slope
+  end
+  if $code eq 15
+    set lastslope = $&slope
+  end
+  if error lt $bestvalue
+    set bestvalue = $&error
+    set bestcode = $code
+  end
+  let c = $code + 1
+  set code = $&c
+end
+
+* full counting window at code 1000 and at the chosen code
+set code = 8
+set full1000 = 0
+set fullbest = 0
+set pass = 0
+while $pass lt 2
+  if $pass eq 1
+    set code = $bestcode
+  end
+  let c = $code
+  let l0 = (c - 2*floor(c/2))*$supplyvalue
+  let l1 = (floor(c/2) - 2*floor(c/4))*$supplyvalue
+  let l2 = (floor(c/4) - 2*floor(c/8))*$supplyvalue
+  let l3 = floor(c/8)*$supplyvalue
+  alterparam level0 = $&l0
+  alterparam level1 = $&l1
+  alterparam level2 = $&l2
+  alterparam level3 = $&l3
+  reset
+  tran 4n 17.2u
+  let half = $supplyvalue/2
+  meas tran start when v(rst)=$&half fall=1
+  let to = start + 16.384u
+  set startvalue = $&start
+  set tovalue = $&to
+  linearize v(ramp)
+  let inside = (time ge $startvalue) and (time le $tovalue)
+  let count = mean(inside)*length(inside)
+  let mt = mean(inside*time)*length(time)/count
+  let q = inside*(time - mt)
+  let slope = mean(q*v(ramp))/mean(q*q)
+  if $pass eq 0
+    set full1000 = $&slope
+  else
+    set fullbest = $&slope
+  end
+  let p = $pass + 1
+  set pass = $&p
+end
+
+let trim_code = $bestcode
+let gain_err_pct = 100*($fullbest/$nominal - 1)
+let gain_err_1000_pct = 100*($full1000/$nominal - 1)
+let slope_1000_mv_us = 1e-3*$full1000
+let trim_step_pct = 100*($lastslope - $firstslope)/(15*$full1000)
+print trim_code gain_err_pct gain_err_1000_pct slope_1000_mv_us trim_step_pct
+.endc
+.end

@@ -1,0 +1,44 @@
+.subckt rs_bias vdda vss iref pd vbp vbpc
+
+* power-down inverse
+xpdp pdb pd vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ l=0.5u cuts its off current in power-down
+xpdn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
+
+* reference diode and cascoded nmos mirror, 1:2
+xcasin iref iref gate vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ weak inversion, sets the mirror drains equal
+xdiode gate gate vss vss sg13_lv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 50 um2 for matching
+xmira drain gate vss vss sg13_lv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ repeated, not m=2, for two mismatch draws
+xmirb drain gate vss vss sg13_lv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as xmira
+xcasout cut iref drain vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=0.76u $ twice xcasin at the same density
+xcut vbpc pdb cut vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ minimum l, opens the branch in power-down
+
+* pmos diode with its own cascode, vbpc a resistor drop below vbp
+xdrop vbp vbpc vss rhigh w=0.5u l=27u $ about 80 mv at 1 ua, keeps the nmos mirror in saturation at ss and 1.08 v
+xcasp vbp vbpc middle vdda sg13_lv_pmos w=58u l=1u ng=58 as=11.32p ad=11.02p ps=26.64u pd=22.04u $ same density as the ramp cascodes
+xdiodep middle vbp vdda vdda sg13_lv_pmos w=7.07u l=8.33u ng=7 as=1.495p ad=1.495p ps=4.98u pd=4.98u $ 1u fingers as in the ramp, 250 na/um for l=4u at tt
+
+* power-down pull-ups and dumps
+xupp vbp pdb vdda vdda sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, little leak into vbp when on
+xupc vbpc pdb vdda vdda sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xupp
+xdump iref pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ takes the reference in power-down
+xgate gate pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
+
+* At wake-up vbp is pulled down while a pmos at vbp carries less than a small
+* copy of the mirror current, and the diode settles the rest. The copy is under
+* half the pmos current at the final vbp, so the pull-down stops about 80 mv
+* above it and stays off in normal operation.
+xsensep sense vbp vdda vdda sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 75 na at the final vbp
+xsensen senselow gate vss vss sg13_lv_nmos w=0.34u l=10u ng=1 as=0.1156p ad=0.1156p ps=1.36u pd=1.36u $ about 33 na, under half of xsensep
+xsensec sense iref senselow vss sg13_lv_nmos w=0.68u l=1u ng=1 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u $ cascode as xcasout, so the copy holds at ff and 70 c
+xsensed sense pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ starts the pull-down at the pd edge
+xnorp1 series pd vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ l=0.5u for its off current in power-down
+xnorp2 kick sense series vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xnorp1
+xnorn1 kick pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
+xnorn2 kick sense vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
+xkick vbp kick stack vss sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, limits the pull-down to a few ua
+xkickcut stack kick vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum l in series with the long device
+
+* wire loads, estimates
+cwire_gate gate vss 3f $ estimate, mirror gate line
+cwire_vbpc_int vbpc vss 3f $ estimate, cascode bias strap
+.ends rs_bias
