@@ -5,13 +5,24 @@ RTL   = rtl/rs_control_pkg.sv rtl/rs_gray_counter.sv rtl/rs_channel_latch.sv rtl
 MODEL = model/rs_model.sv
 CHECK = tb/rs_check_pkg.sv
 
-.PHONY: all rtl model logic-bench flow-bench test clean
+.PHONY: all rtl model layout logic-bench flow-bench test clean
 
-all: rtl model
+all: rtl model layout
 
 rtl: build/rtl/rs_control_cosim.vvp
 
 model: build/model/rs_sweep.vvp
+
+# drawn cells, one klayout.db script each
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUT = $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/rs_*.py))
+
+layout: $(LAYOUT)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) $< $@
 
 build/rtl/rs_control_cosim.vvp: $(RTL) rtl/rs_control_cosim.sv
 	@mkdir -p $(@D)
@@ -48,4 +59,4 @@ test: build/rtl/rs_control_cosim.vvp build/model/rs_sweep.vvp build/test/rs_chec
 	python3 -m unittest discover -s tests -p "test_*.py"
 
 clean:
-	rm -rf build/rtl build/tb build/model build/test build/flow
+	rm -rf build/rtl build/tb build/model build/test build/flow build/gds

@@ -8,9 +8,11 @@ channel: wake from power-down, then convert held inputs near 50 and 70 mV
 .csparam ten={ten}
 
 * supplies, the channel's own apart from the loads'
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vloads vloads 0 {vdd}
+* The supplies rise over 50 ns from zero, as at power-up, so the operating point is
+* taken with everything off and no unknown logic level reaches the analog part.
+vdda vdda 0 pwl(0 0 50n {vdd})
+vddd vddd 0 pwl(0 0 50n {vddd})
+vloads vloads 0 pwl(0 0 50n {vdd})
 
 .include benches/rs_bench.spice
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rs_control_cosim.vvp"]

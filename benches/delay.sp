@@ -92,7 +92,7 @@ let half = vsupply/2
 let low = 0.1*vsupply
 let high = 0.9*vsupply
 
-* ramp crossing, output edge and hold-node shift at each level
+* ramp crossing, output edge, and the hold node's pedestal and shift at each level
 foreach level 50 100 200 300 400
   meas tran cross_$level when v(ramp)=v(hold$level) rise=1 td=3.2u
   meas tran edge_$level when v(cmp$level)=half rise=1 td=3.2u
@@ -100,7 +100,8 @@ foreach level 50 100 200 300 400
   meas tran trip_$level find v(hold$level) at=cross_$level
   let delay_{$level}_ns = (edge_$level - cross_$level)*1e9
   let kick_uv_$level = (trip_$level - start_$level)*1e6
-  print delay_{$level}_ns kick_uv_$level
+  let pedestal_uv_$level = (start_$level - $level*1e-3)*1e6
+  print delay_{$level}_ns kick_uv_$level pedestal_uv_$level
 end
 
 * largest deviation of the delay from its best straight line

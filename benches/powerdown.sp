@@ -4,8 +4,10 @@ powerdown: analog supply current with the channel held off by its control
 .options method=gear reltol=1e-4
 
 * supplies
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+* The supplies rise over 50 ns from zero, as at power-up, so the operating point is
+* taken with everything off and no unknown logic level reaches the analog part.
+vdda vdda 0 pwl(0 0 50n {vdd})
+vddd vddd 0 pwl(0 0 50n {vddd})
 
 * enable stays low for the whole run
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rs_control_cosim.vvp"]

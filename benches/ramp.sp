@@ -102,8 +102,11 @@ set halfvalue = $&half
 set startvalue = $&start
 set restvalue = $&rest
 
-* second run, the 15 loads all trip near 0.2 v
-alterparam vload=0.2
+* second run, the 15 loads all trip where the first ramp stood at mid-window, so
+* the trip falls inside the run whatever the corner does to the slope
+let middle = start + 8.192u
+meas tran midlevel find v(ramp) at=middle
+alterparam vload=$&midlevel
 reset
 tran 4n 19u
 meas tran trip when v(cmp1)=$halfvalue rise=1

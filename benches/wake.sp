@@ -9,8 +9,10 @@ wake: enable to the first conversion start, with the trip point and the ramp aga
 .csparam ten={ten}
 
 * supplies
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+* The supplies rise over 50 ns from zero, as at power-up, so the operating point is
+* taken with everything off and no unknown logic level reaches the analog part.
+vdda vdda 0 pwl(0 0 50n {vdd})
+vddd vddd 0 pwl(0 0 50n {vddd})
 
 * bench sources and trim 1000
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rs_control_cosim.vvp"]
@@ -52,8 +54,8 @@ meas tran settled_b find v(ramp) at=settled_late
 let ramp_err_lsb = abs((first_b - first_a)/(settled_b - settled_a) - 1)*1024
 
 * trip point: the ramp less the held node at the comparator's edge
-meas tran edge_first when v(cmp)=half rise=1
-meas tran edge_settled when v(cmp)=half rise=3
+meas tran edge_first when v(cmp)=half rise=1 td=start_first
+meas tran edge_settled when v(cmp)=half rise=1 td=start_settled
 meas tran ramp_first find v(ramp) at=edge_first
 meas tran hold_first find v(xchannel.vhold) at=edge_first
 meas tran ramp_settled find v(ramp) at=edge_settled

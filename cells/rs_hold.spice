@@ -5,8 +5,4 @@ xswitch vin smp vhold vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 
 * hold capacitor
 xhold vhold vss cap_cmim w=61u l=61u $ 5.6 pf keeps kt/c near 0.08 lsb, top plate on the floating node
-
-* wire loads, estimates
-cwire_in vin vss 3f $ estimate, input strap
-cwire_hold vhold vss 5f $ estimate, hold node to the comparator
 .ends rs_hold

@@ -10,8 +10,4 @@ xinm out inm tail vdda sg13_lv_pmos w=9u l=0.4u ng=2 as=3.06p ad=1.71p ps=19.36u
 * mirror load
 xdiode diode diode vss vss sg13_lv_nmos w=6u l=8u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ narrow and long, so low gm/id keeps its offset share near 0.6 mv
 xload out diode vss vss sg13_lv_nmos w=6u l=8u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matches the diode
-
-* wire loads, estimates
-cwire_tail tail vss 2f $ estimate, common source strap of the pair
-cwire_diode diode vss 1f $ estimate, mirror gate line
 .ends rs_preamp

@@ -62,7 +62,7 @@ xcap15 ramp bottom cap_cmim w=40.8u l=40.8u
 xcap16 ramp bottom cap_cmim w=40.8u l=40.8u
 
 * start level and reset
-xstart bottom vss vss rppd w=1u l=22.5u $ 6 kohm, about 8 mv at the ramp current with the reset switch
+xstart bottom vss vss rppd w=1u l=45u $ 12 kohm, a start near 14 mv leaves room for the delay and 3 sigma of offset below code 1023
 xreset ramp rst bottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow, as its off leak bends the ramp at ff and 70 c, and still empties 40 pf in 0.1 us
 
 * wire loads, estimates

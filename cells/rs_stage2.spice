@@ -25,7 +25,4 @@ xinv2n inv2 inv1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 xinv2p inv2 inv1 vdda vdda sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as the first inverter
 xinv3n out inv2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives the logic buffer
 xinv3p out inv2 vdda vdda sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ rising edge near 0.3 ns into the buffer
-
-* wire loads, estimates
-cwire_cs cs vss 1f $ estimate, common-source node to the first inverter
 .ends rs_stage2

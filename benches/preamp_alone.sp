@@ -1,0 +1,36 @@
+preamp alone: tail current from a bench bias diode, stage 2 as load
+.include cells/rs_stage2.spice
+.options method=gear reltol=1e-4
+
+* supplies, the preamp on its own
+vdda vdda 0 {vdd}
+vpre vpre 0 {vdd}
+
+* bias diode on 1 uA, 250 nA/um at l=4u
+ibias biassrc 0 1u
+rbiaspar biassrc 0 100meg
+rbias biassrc vbp 10k
+xdiode vbp vbp vdda vdda sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+cwire_vbp vbp 0 25f
+
+* ramp side 10 mV below the held input, so out rests low
+vinp inpsrc 0 190m
+rinp inpsrc inp 1k
+vinm inmsrc 0 200m
+rinm inmsrc inm 2k
+
+* preamp into stage 2, power-down low
+xdut vpre 0 vbp inp inm out rs_preamp
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+xload vdda 0 vbp pd out cmp rs_stage2
+
+.save i(vpre) v(out)
+
+.control
+tran 10n 6u
+meas tran i_mean avg i(vpre) from=4u to=6u
+let i_tail_ua = -i_mean*1e6
+print i_tail_ua
+.endc
+.end
