@@ -5,7 +5,7 @@ RTL   = rtl/rs_control_pkg.sv rtl/rs_gray_counter.sv rtl/rs_channel_latch.sv rtl
 MODEL = model/rs_model.sv
 CHECK = tb/rs_check_pkg.sv
 
-.PHONY: all rtl model layout logic-bench flow-bench test clean
+.PHONY: all rtl model layout logic-bench flow-bench test crossings datasheet clean
 
 all: rtl model layout
 
@@ -20,7 +20,7 @@ LAYOUT = $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/rs_*.py))
 
 layout: $(LAYOUT)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/shapes.py
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) $< $@
 
@@ -57,6 +57,20 @@ test: build/rtl/rs_control_cosim.vvp build/model/rs_sweep.vvp build/test/rs_chec
 	$(VVP) build/test/rs_model_test.vvp +params=tests/cases/model_ideal.params
 	$(VVP) build/test/rs_model_test.vvp +defaults
 	python3 -m unittest discover -s tests -p "test_*.py"
+
+# longer runs, recorded in doc/ rather than run in CI
+crossings: all
+	signoff sim sweeps/crossings.toml bias ramp hold delay noise powerdown -j 4 --out build/signoff/crossings \
+	  --corner ff_hot_low,ss_cold_high,ss_cold_bcs,ff_hot_wcs,tt_cold,tt_hot
+	python3 doc/figures.py --crossings
+
+# figures and plots of the datasheet, from the last `signoff run` of each configuration
+datasheet: layout
+	python3 doc/figures.py
+	/usr/bin/python3 doc/plots.py
+	for cell in rs_preamp rs_stage2 rs_hold; do \
+	  $(PYTHON_EXE) doc/layout_png.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
+	done
 
 clean:
 	rm -rf build/rtl build/tb build/model build/test build/flow build/gds

@@ -1,6 +1,7 @@
 channel: wake from power-down, then convert held inputs near 50 and 70 mV
 .include cells/rs_channel.spice
-.options method=gear reltol=1e-4
+* reltol=1e-3 halves the run against 1e-4 and gave the same codes at ff_hot
+.options method=gear reltol=1e-3
 .param lsb=390.625u
 .param ten=0.5u
 .csparam lsb={lsb}

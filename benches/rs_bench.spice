@@ -15,12 +15,13 @@ xrstdrv rst rstl vddd 0 sg13g2_buf_1
 .model logic_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1p fall_delay=1p
 .model logic_out dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
 
-* bench sources: count clock from 50 ohm, reference, reset, enable and start through 1 k
+* bench sources: count clock from 50 ohm, reference, reset, enable and start through 1 k; the
+* reference rises with the supplies
 .subckt rs_bench_sources vdda vddd clk iref rst_n en start ten=0.5u
 vclk clksrc 0 pulse(0 {vddd} 8n 0.5n 0.5n 7.5n 16n)
 rclk clksrc clkin 50
 xclkbuf clk clkin vddd 0 sg13g2_buf_1
-iref 0 irefsrc 500n
+iref 0 irefsrc pwl(0 0 50n 500n)
 rrefpar irefsrc 0 20meg
 rref irefsrc iref 10k
 vrstn rstnsrc 0 pwl(0 0 0.2u 0 0.2005u {vddd})
@@ -54,7 +55,7 @@ cwire_cmp cmpa 0 3f
 * fifteen load channels on their own supply and bias
 .subckt rs_bench_loads vloads ramp l1=50m l2=75m l3=100m l4=125m l5=150m l6=175m l7=200m
 + l8=225m l9=250m l10=275m l11=300m l12=325m l13=350m l14=375m l15=400m
-iloadref 0 loadrefsrc 500n
+iloadref 0 loadrefsrc pwl(0 0 50n 500n)
 rloadrefpar loadrefsrc 0 20meg
 rloadref loadrefsrc loadref 10k
 vloadpd loadpdsrc 0 0

@@ -1,41 +1,8 @@
-import os
 import sys
 
-import klayout.db as db
+from shapes import box, device, hline, pin, square, start, via1, via2, vline, write
 
-kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-sys.path.append(os.path.join(kit, "python"))
-sys.path.append(os.path.join(kit, "python/pycell4klayout-api/source/python"))
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("rs_preamp")
-
-layers = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m1pin": (8, 2),
-    "via1": (19, 0), "m2": (10, 0), "m2pin": (10, 2), "via2": (29, 0), "m3": (30, 0),
-    "m3pin": (30, 2), "psd": (14, 0), "nwell": (31, 0),
-}
-index = {name: layout.layer(*number) for name, number in layers.items()}
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(layer, x0, y0, x1, y1):
-    x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
-    top.shapes(index[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def square(layer, x, y, size):
-    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def device(name, x, y, **params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+start("rs_preamp")
 
 
 def fet(kind, x, y, w, l, ng):
@@ -46,36 +13,11 @@ def fet(kind, x, y, w, l, ng):
     return strips, gates
 
 
-def via1(x, y):
-    square("m1", x, y, 0.29)
-    square("via1", x, y, 0.19)
-    square("m2", x, y, 0.29)
-
-
-def via2(x, y):
-    square("m2", x, y, 0.38)
-    square("via2", x, y, 0.19)
-    square("m3", x, y, 0.38)
-
-
 def poly_contacts(x0, x1, y):
     count = max(1, int((x1 - x0 - 0.16) / 0.5) + 1)
     step = (x1 - x0 - 0.16) / max(1, count - 1)
     for k in range(count):
         square("cont", x0 + 0.08 + k * step, y, 0.16)
-
-
-def hline(layer, x0, x1, y, width=0.29):
-    box(layer, x0, y - width / 2, x1, y + width / 2)
-
-
-def vline(layer, x, y0, y1, width=0.3):
-    box(layer, x - width / 2, y0, x + width / 2, y1)
-
-
-def pin(layer, name, x, y):
-    square(layer + "pin", x, y, 0.2)
-    top.shapes(index[layer + "pin"]).insert(db.DText(name, db.DTrans(x, y)))
 
 
 width = 19.06
@@ -150,7 +92,7 @@ hline("m2", 4.95, 8.75, y_inm_high)
 x_inm = 5.1
 via2(x_inm, y_inm_low)
 via2(x_inm, y_inm_high)
-vline("m3", x_inm, y_inm_low, y_inm_high)
+vline("m3", x_inm, y_inm_low, y_inm_high, 0.3)
 pin("m3", "inm", x_inm, 12.0)
 
 # row one tracks: diode at d0 and d4, tail at d1 and d3, out at d2 taken down
@@ -209,7 +151,7 @@ via1(tail_strips[1], y_tail_tap)
 hline("m2", x_tail - 0.15, tail_strips[1] + 0.15, y_tail_tap)
 for y in (y_tail1, y_tail2, y_tail_tap):
     via2(x_tail, y)
-vline("m3", x_tail, y_tail1, y_tail_tap)
+vline("m3", x_tail, y_tail1, y_tail_tap, 0.3)
 
 # well taps and vdda columns
 y_ntap = 24.1
@@ -224,7 +166,7 @@ via2(x_diode, y_diode1)
 via2(x_diode, y_diode2)
 via2(x_diode, y_gate_bus)
 square("via1", x_diode, y_gate_bus, 0.19)
-vline("m3", x_diode, y_gate_bus, y_diode2)
+vline("m3", x_diode, y_gate_bus, y_diode2, 0.3)
 y_out_row1 = y_mirror1 + 1.5
 y_out_row2 = y_mirror2 + 3.4
 via1(row1_strips[2], y_out_row1)
@@ -234,11 +176,11 @@ via1(row2_strips[0], y_out_row2)
 hline("m2", row2_strips[0] - 0.15, x_out + 0.15, y_out_row2)
 for y in (y_out_row1, y_out_row2, y_out_low, y_link):
     via2(x_out, y)
-vline("m3", x_out, y_out_row1, y_link)
+vline("m3", x_out, y_out_row1, y_link, 0.3)
 pin("m3", "out", x_out, 9.4)
 
 # supply ports
 pin("m1", "vss", width / 2, 0.4)
 pin("m1", "vdda", 9.53, y_ntap + 0.5)
 
-layout.write(sys.argv[1])
+write(sys.argv[1])

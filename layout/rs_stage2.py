@@ -1,59 +1,8 @@
-import os
 import sys
 
-import klayout.db as db
+from shapes import box, device, hline, pin, square, start, via1, vline, write
 
-kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-sys.path.append(os.path.join(kit, "python"))
-sys.path.append(os.path.join(kit, "python/pycell4klayout-api/source/python"))
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("rs_stage2")
-
-layers = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m1pin": (8, 2),
-    "via1": (19, 0), "m2": (10, 0), "m2pin": (10, 2), "psd": (14, 0), "nwell": (31, 0),
-}
-index = {name: layout.layer(*number) for name, number in layers.items()}
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(layer, x0, y0, x1, y1):
-    x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
-    top.shapes(index[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def square(layer, x, y, size):
-    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def device(name, x, y, **params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-
-
-def via1(x, y):
-    square("m1", x, y, 0.29)
-    square("via1", x, y, 0.19)
-    square("m2", x, y, 0.29)
-
-
-def hline(layer, x0, x1, y, width=0.29):
-    box(layer, x0, y - width / 2, x1, y + width / 2)
-
-
-def vline(layer, x, y0, y1, width=0.16):
-    box(layer, x - width / 2, y0, x + width / 2, y1)
-
-
-def pin(layer, name, x, y):
-    square(layer + "pin", x, y, 0.2)
-    top.shapes(index[layer + "pin"]).insert(db.DText(name, db.DTrans(x, y)))
+start("rs_stage2")
 
 
 # rows: nmos tops on one line, pmos bottoms on another, a routing channel between
@@ -82,9 +31,9 @@ class Fet:
 
     def left_to_rail(self):
         if self.y < y_ntop:
-            vline("m1", self.left_strip, y_rail_low, self.y)
+            vline("m1", self.left_strip, y_rail_low, self.y, 0.16)
         else:
-            vline("m1", self.left_strip, self.top, y_rail_high)
+            vline("m1", self.left_strip, self.top, y_rail_high, 0.16)
 
     def side_pad(self):
         # gate contact beside the gate, over the source side, facing the channel
@@ -102,8 +51,8 @@ def gate_column(x_contact, y0, y1):
 
 
 def drains_joined(nfet, pfet, y):
-    vline("m1", nfet.right_strip, y_ntop, y + 0.15)
-    vline("m1", pfet.right_strip, y - 0.15, y_pbot)
+    vline("m1", nfet.right_strip, y_ntop, y + 0.15, 0.16)
+    vline("m1", pfet.right_strip, y - 0.15, y_pbot, 0.16)
     box("m1", nfet.right_strip - 0.145, y - 0.15, pfet.right_strip + 0.145, y + 0.15)
 
 
@@ -131,7 +80,7 @@ clamp.left_to_rail()
 x_clamp_gate = clamp.side_pad()
 gate_column(x_clamp_gate, y_npad - 0.15, tracks["pd"] + 0.145)
 via1(x_clamp_gate, tracks["pd"])
-vline("m1", clamp.right_strip, y_ntop, tracks["in"])
+vline("m1", clamp.right_strip, y_ntop, tracks["in"], 0.16)
 via1(clamp.right_strip, tracks["in"])
 hline("m2", 0.0, x_clamp_gate + 0.145, tracks["pd"])
 
@@ -146,7 +95,7 @@ pullup.side_pad()
 gate_column(x_pdb, y_npad - 0.15, y_ppad + 0.15)
 via1(x_pdb, tracks["pdb"])
 hline("m2", x_pdb_start, x_pdb + 0.145, tracks["pdb"])
-vline("m1", pullup.right_strip, tracks["cs"], y_pbot)
+vline("m1", pullup.right_strip, tracks["cs"], y_pbot, 0.16)
 via1(pullup.right_strip, tracks["cs"])
 
 # common-source device and its load
@@ -161,13 +110,13 @@ square("cont", x_in, y_npad, 0.16)
 gate_column(x_in, y_npad - 0.15, tracks["in"] + 0.145)
 via1(x_in, tracks["in"])
 hline("m2", 0.0, x_in + 0.145, tracks["in"])
-vline("m1", cs.right_strip, y_ntop, tracks["cs"])
+vline("m1", cs.right_strip, y_ntop, tracks["cs"], 0.16)
 via1(cs.right_strip, tracks["cs"])
 box("poly", load.gate[0], y_ppad - 0.15, load.gate[1], y_pbot)
 for k in range(5):
     square("cont", x + 1.1 + 0.45 * k, y_ppad, 0.16)
 box("m1", x + 0.95, y_ppad - 0.15, x + 3.05, y_ppad + 0.15)
-vline("m1", load.right_strip, tracks["cs"], y_pbot)
+vline("m1", load.right_strip, tracks["cs"], y_pbot, 0.16)
 via1(load.right_strip, tracks["cs"])
 
 # three inverters
@@ -204,4 +153,4 @@ pin("m2", "in", 0.3, tracks["in"])
 pin("m1", "vbp", load.x + 2.0, y_ppad)
 pin("m1", "out", previous.right_strip + 0.085, y_jog)
 
-layout.write(sys.argv[1])
+write(sys.argv[1])

@@ -74,8 +74,18 @@ def best_fit(points):
     return mean_y - slope * mean_x, slope
 
 
-def linearity(pairs, first_code=128, top_code=1023):
-    """INL and DNL in LSB of a best-fit line through the transitions into first_code..top_code."""
+@dataclass
+class Profile:
+    codes: list
+    inl: list
+    dnl: list
+    missing: list
+    lsb_v: float
+    offset_v: float
+
+
+def profile(pairs, first_code=128, top_code=1023):
+    """INL and DNL of each code, in LSB of a best-fit line through the transitions."""
     edges = transitions(pairs, top_code)
     codes = range(first_code, top_code + 1)
     reached = [(k, edges[k]) for k in codes if edges[k] is not None]
@@ -85,25 +95,31 @@ def linearity(pairs, first_code=128, top_code=1023):
     if lsb <= 0:
         raise TransferError("the transfer does not rise with its input")
 
-    inl = max(abs(volts - (offset + lsb * k)) / lsb for k, volts in reached)
-
     # a code is missing when no input gives it: its transitions coincide, or it is never reached
-    missing = 0
-    dnl = 0.0
+    inl, dnl, missing = [], [], []
     for k in codes:
         if edges[k] is None:
-            missing += 1
+            missing.append(k)
+            inl.append(None)
+            dnl.append(None)
             continue
-        if k == top_code:
-            continue
-        upper = edges[k + 1]
+        inl.append((edges[k] - (offset + lsb * k)) / lsb)
+        upper = edges[k + 1] if k < top_code else None
         if upper is None:
+            dnl.append(None)
             continue
-        width = (upper - edges[k]) / lsb
         if upper == edges[k]:
-            missing += 1
-        dnl = max(dnl, abs(width - 1.0))
-    return Linearity(inl, dnl, missing, lsb, offset)
+            missing.append(k)
+        dnl.append((upper - edges[k]) / lsb - 1.0)
+    return Profile(list(codes), inl, dnl, missing, lsb, offset)
+
+
+def linearity(pairs, first_code=128, top_code=1023):
+    """Largest INL and DNL magnitudes and the count of missing codes."""
+    shape = profile(pairs, first_code, top_code)
+    inl = max(abs(value) for value in shape.inl if value is not None)
+    dnl = max((abs(value) for value in shape.dnl if value is not None), default=0.0)
+    return Linearity(inl, dnl, len(shape.missing), shape.lsb_v, shape.offset_v)
 
 
 def worst(results):

@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""Write doc/figures.md, the datasheet's table of figures, from the reports of signoff runs."""
+
+import argparse
+import csv
+import json
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = ("signoff/channel.toml", "signoff/rs_preamp.toml", "signoff/rs_stage2.toml",
+           "signoff/rs_hold.toml")
+BENCHES = ("bias", "ramp", "trim", "hold", "delay", "noise", "powerdown", "wake", "channel")
+UNITS = ("_ua", "_na", "_us", "_ns", "_mv", "_uv", "_lsb", "_fc", "_pct", "_mv_us", "_k")
+SOURCES = {
+    "model": "model",
+    "agree": "model and transistors",
+    "logic": "RTL in Icarus",
+    "flow": "routed netlist",
+}
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def entries_of(config, key):
+    """Each [[key]] entry of a configuration and of the files it includes."""
+    data = tomllib.loads(config.read_text())
+    entries = []
+    include = data.get("include")
+    if include:
+        entries += entries_of(ROOT / include, key)
+    return entries + list(data.get(key, []))
+
+
+def name_of(config):
+    data = tomllib.loads(config.read_text())
+    return data.get("name", config.stem)
+
+
+def limit_of(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    if "max" in row:
+        return f"at most {row['max']:g}"
+    return f"at least {row['min']:g}"
+
+
+def source_of(row, netlists):
+    bench = row["figure"].split(".")[0]
+    if bench in SOURCES:
+        return SOURCES[bench]
+    if not netlists:
+        raise ReportError(f"row {row['name']} has no netlist in the run's values")
+    if netlists == {"layout"}:
+        return "transistors, extracted layout"
+    # signoff calls a run schematic when any block in it is, and rs_bias is in every bench
+    return "transistors, drawn blocks extracted"
+
+
+def value_text(value):
+    return f"{value:.4g}"
+
+
+def table(config, folder, whole_run):
+    """The rows of one run; a whole run has a report, and a sim only its values."""
+    name = name_of(config)
+    report_path = folder / "report.json"
+    values_path = folder / "spec" / "values.csv"
+    for path in (report_path, values_path) if whole_run else (values_path,):
+        if not path.exists():
+            raise ReportError(f"{path.relative_to(ROOT)} is missing; run signoff first")
+    report = json.loads(report_path.read_text()) if whole_run else {}
+    values = {}
+    with values_path.open() as handle:
+        for record in csv.DictReader(handle):
+            values.setdefault(record["row"], []).append(record)
+    corners = [corner["name"] for corner in entries_of(config, "corner")]
+
+    lines = [f"## {name}", ""]
+    if report:
+        lines += [f"Verdict of the run: {report['verdict']}.", ""]
+    lines += ["| row | limit | unit | " + " | ".join(corners) + " | from |",
+              "|---|---|---|" + "---|" * len(corners) + "---|"]
+    for row in entries_of(config, "spec"):
+        records = values.get(row["name"], [])
+        if not records and not whole_run:
+            continue
+        by_corner = {}
+        for record in records:
+            corner = record["where"].split(",")[0].strip()
+            by_corner.setdefault(corner, []).append(float(record["value"]))
+        cells = []
+        for corner in corners:
+            found = by_corner.get(corner)
+            if not found:
+                cells.append("")
+            elif len(found) == 1:
+                cells.append(value_text(found[0]))
+            else:
+                cells.append(f"{value_text(min(found))} to {value_text(max(found))}")
+        netlists = {record["netlist"] for record in records if record.get("netlist")}
+        source = source_of(row, netlists) if records else "not measured"
+        stretch = " (stretch)" if row.get("stretch") else ""
+        lines.append(f"| {row['name']}{stretch} | {limit_of(row)} | {row.get('unit', '')} | "
+                     + " | ".join(cells) + f" | {source} |")
+    areas = {key: value for key, value in report.get("figures", {}).items()
+             if key.endswith(".area_um2") or key.endswith(".wiring_fF")}
+    if areas:
+        lines += ["", "| figure | value |", "|---|---|"]
+        lines += [f"| {key} | {value:.4g} |" for key, value in sorted(areas.items())]
+    return lines
+
+
+def bench_figures(folder):
+    """Figures that the channel's benches printed at each corner, from the run's logs."""
+    sys.path.insert(0, str(ROOT / "model"))
+    from characterise import figures_of
+
+    lines = ["## Bench figures", "",
+             "Figures printed by the channel's testbenches in the same run, drawn blocks extracted.", ""]
+    for bench in BENCHES:
+        found = {}
+        for corner in ("tt", "ss_cold", "ff_hot"):
+            log = folder / "spec" / bench / corner / "run.log"
+            if log.exists():
+                found[corner] = figures_of(log.read_text())
+        if not found:
+            raise ReportError(f"no run.log of bench {bench} in {folder.relative_to(ROOT)}")
+        names = sorted({name for figures in found.values() for name in figures
+                        if name.endswith(UNITS) or name.startswith("code_")})
+        lines += [f"### {bench}", "", "| figure | tt | ss_cold | ff_hot |", "|---|---|---|---|"]
+        for name in names:
+            cells = [value_text(found[c][name]) if name in found.get(c, {}) else ""
+                     for c in ("tt", "ss_cold", "ff_hot")]
+            lines.append(f"| {name} | " + " | ".join(cells) + " |")
+        lines.append("")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--crossings", action="store_true",
+                        help="write doc/crossings.md from the crossing benches instead")
+    arguments = parser.parse_args()
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True, check=True).stdout.strip()
+    if arguments.crossings:
+        runs = [("sweeps/crossings.toml", "build/signoff/crossings", False)]
+        output = ROOT / "doc" / "crossings.md"
+        lines = ["# Crossings", "",
+                 "This file is generated by doc/figures.py from `make crossings`, which runs the",
+                 "blocks' short benches at the crossings of the specification's ranges that the",
+                 f"sign-off corners leave out, at commit {commit}. Do not edit it by hand.", ""]
+    else:
+        runs = [(config, f"build/signoff/{Path(config).stem}", True) for config in CONFIGS]
+        output = ROOT / "doc" / "figures.md"
+        lines = ["# Figures", "",
+                 "This file is generated by doc/figures.py from the reports of `signoff run` on each",
+                 f"configuration in signoff/, run at commit {commit}. Do not edit it by hand.",
+                 "A value range in a cell is the spread of the mismatch samples at that corner.",
+                 "In the channel's benches the comparator (rs_preamp, rs_stage2) and the storage",
+                 "cell (rs_hold) are simulated from their extracted layouts, and rs_bias and",
+                 "rs_ramp, which are not drawn, from their schematics.", ""]
+    try:
+        for config, folder, whole_run in runs:
+            lines += table(ROOT / config, ROOT / folder, whole_run) + [""]
+        if not arguments.crossings:
+            lines += bench_figures(ROOT / "build/signoff/channel")
+    except (ReportError, KeyError, ValueError) as error:
+        print(f"figures: {error}", file=sys.stderr)
+        return 1
+    output.write_text("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,72 @@
+import os
+import sys
+
+import klayout.db as db
+
+kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path.append(os.path.join(kit, "python"))
+sys.path.append(os.path.join(kit, "python/pycell4klayout-api/source/python"))
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+layers = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m1pin": (8, 2),
+    "via1": (19, 0), "m2": (10, 0), "m2pin": (10, 2), "via2": (29, 0), "m3": (30, 0),
+    "m3pin": (30, 2), "psd": (14, 0), "nwell": (31, 0),
+}
+
+layout = db.Layout()
+layout.dbu = 0.001
+index = {name: layout.layer(*number) for name, number in layers.items()}
+top = None
+
+
+def start(name):
+    global top
+    top = layout.create_cell(name)
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
+    top.shapes(index[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def device(name, x, y, **params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+
+
+def via1(x, y):
+    square("m1", x, y, 0.29)
+    square("via1", x, y, 0.19)
+    square("m2", x, y, 0.29)
+
+
+def via2(x, y):
+    square("m2", x, y, 0.38)
+    square("via2", x, y, 0.19)
+    square("m3", x, y, 0.38)
+
+
+def hline(layer, x0, x1, y, width=0.29):
+    box(layer, x0, y - width / 2, x1, y + width / 2)
+
+
+def vline(layer, x, y0, y1, width):
+    box(layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def pin(layer, name, x, y):
+    square(layer + "pin", x, y, 0.2)
+    top.shapes(index[layer + "pin"]).insert(db.DText(name, db.DTrans(x, y)))
+
+
+def write(path):
+    layout.write(path)

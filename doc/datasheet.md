@@ -1,0 +1,128 @@
+# Rutile-slope channel datasheet
+
+Rutile-slope is one channel of a 10-bit single-slope digitiser for a particle-detector readout
+chip, on IHP SG13G2 with sg13_lv devices. The input is held on a 5.6 pF storage capacitor, a ramp
+rises past it at 24.414 mV/us, and the comparator's rising edge latches a Gray-coded count of the
+62.5 MHz clock. One LSB is 390.625 uV and one count of 16 ns, so the 1024 counts of a conversion
+take 16.384 us and span 400 mV. The ramp, its bias and the counter are meant to be shared by
+sixteen channels, and the channel's testbenches load the ramp with fifteen more comparators.
+
+Every figure below names its source. The rows of the specification and the project's block
+budgets are tabulated at each corner in [Figures](figures.md), generated from the reports of
+`signoff run` on each configuration, and the crossings of the specification's ranges that the
+sign-off corners leave out are in [Crossings](crossings.md).
+
+## Blocks
+
+| cell | contents |
+|---|---|
+| rs_bias | NMOS diode on the 500 nA reference, cascoded 1:2 NMOS mirror into a PMOS diode (vbp) and a resistor drop to the cascode bias (vbpc), power-down switches, and a self-timed pull-down that helps vbp down at wake-up |
+| rs_ramp | cascoded PMOS base source and four binary trim branches, 16 cap_cmim units (40 pF), a 12 kohm rppd start resistor in the capacitor's bottom-plate return, and a 0.3/0.13 um NMOS reset switch |
+| rs_hold | a 0.3/0.13 um NMOS switch and one 61 x 61 um cap_cmim (5.6 pF), top plate on the hold node |
+| rs_preamp | PMOS pair 9/0.4 um in weak inversion with its wells on VDDA, a 4.2/4 um PMOS tail from vbp (1.05 uA), a 6/8 um NMOS mirror load |
+| rs_stage2 | NMOS common-source stage (2/2 um) with a minimum-length cut-off switch and a PMOS load from vbp (0.25 uA), then three inverters |
+| rs_channel | the analog top: the five blocks, kit buffers that bring pd, smp and rst onto VDDA, and a kit buffer on VDDD for cmp |
+| rs_control | conversion control in synthesisable SystemVerilog, mapped to sg13g2_stdcell by the stock OpenROAD flow |
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| vdda | supply | | analog supply, 1.08 to 1.32 V |
+| vddd | supply | | logic supply, moved with vdda |
+| vss | supply | | ground |
+| iref | input | VDDA | 500 nA reference current, sourced into the pin |
+| trim0 to trim3 | input | VDDA | static slope trim, trim3 the most significant, 1000 nominal |
+| vin | input | analog | held input, 50 to 400 mV |
+| ramp | output | analog | the ramp, for the channels that share it |
+| clk | input | VDDD | 62.5 MHz count clock |
+| rst_n | input | VDDD | asynchronous reset, active low |
+| en | input | VDDD | 0 powers the channel down |
+| start | input | VDDD | conversion request, a rising edge or held high |
+| code[9:0] | output | VDDD | binary code |
+| ovf | output | VDDD | overflow, with code 1023 |
+| valid | output | VDDD | code and ovf hold a result |
+| ready | output | VDDD | wake-up done |
+
+## Operation
+
+While en is low the analog blocks are powered down: vbp and vbpc are pulled to VDDA, the NMOS
+mirror gates are grounded and the reference is dumped to vss. When en rises the channel tracks
+its input for 144 clocks, holds it for two, and releases the ramp; the first conversion starts
+147 clocks (2.352 us) after the first clock edge that sees en high. The counter counts from the
+ramp's release, and the channel's latch takes the Gray count on the first rising comparator edge
+and ignores later ones. The conversion ends three clocks after the trip or when the count would
+pass 1023, the ramp is reset, and the code appears with valid two clocks later. The channel then
+tracks for 96 clocks before the next hold. The sequence, the ports of the logic and its timing
+constraints are given in rtl/README.md.
+
+The code is the count at the comparator's edge. The ramp starts at about 13.8 mV (the ramp
+current through the start resistor), and the comparator's delay of 100 to 140 ns (6 to 9 counts)
+moves every code up, so at tt a held input v converts to about (v - 13.8 mV)/LSB + 8. The map
+leaves 3 sigma of comparator offset inside codes 0 to 1023 over the specified 50 to 400 mV, and an
+input below the ramp's start reads as overflow, because the comparator is already high when the
+ramp is released.
+
+## Trim
+
+The four trim pins set the ramp current alone, in steps of 1.75 % from -14 % (0000) to +12.25 %
+(1111), with 1000 nominal. The trim bench searches the sixteen codes at each corner and reports
+the slope error left after trim (the row trimmed_gain in [Figures](figures.md)). The untrimmed
+slope moves by -10.5 % at ss_cold and +12.9 % at ff_hot with the capacitor's corners, so the
+trim range leaves about 1.7 % at ss_cold and 1.1 % at ff_hot for mismatch. The ramp current's
+mismatch sigma is 1.07 % (30 seeds at tt, bias bench, schematic), so a part 3 sigma off at those
+corners keeps a gain error of up to about 1.5 % after trim.
+
+## Linearity and noise
+
+INL and DNL come from the real-number model swept in 1/16 LSB steps with noise off, against a
+best-fit line over codes 128 to 1023, worst over four patterns of the fifteen load comparators
+(spread from 50 to 400 mV, and all at 50, 225 and 400 mV). Each load that trips takes about
+9 uV from the ramp, so fifteen loads tripping together leave a DNL of about 0.3 LSB, the largest
+term. The model's parameters are taken at each corner from the block benches (the ramp's start,
+slope, curvature and step per load, and the comparator's offset, delay and held-node shift
+against level), and the model is held within 1 LSB of the transistors on the channel's two
+conversions. The comparator's input-referred noise, an estimate from .noise over 1 kHz to 1 GHz,
+is reported by the model as a transition noise of about 0.2 LSB rms.
+
+![Static linearity at tt](linearity.png)
+
+![Comparator delay against level](delay.png)
+
+## Power
+
+The analog supply draws about 3.1 uA while converting at tt (bias 1.0 uA, ramp 1.0 uA, preamp
+1.05 uA, stage 2 up to 0.3 uA once tripped). In power-down each block stays under 5 nA at every
+corner, and the channel with its three VDDA buffers draws 17 nA at ff_hot, where the
+buffers take most of it.
+
+## Layout
+
+The comparator and the storage cell are drawn by klayout.db scripts in layout/ from the PDK's
+device cells and simulated from their extracted layouts. The preamp's input pair is a
+common-centroid array (ABBA over BAAB) of 2.25 um fingers with dummies at both row ends, its
+mirror load a 2 x 2 cross. The bias block and the ramp generator are not drawn, so the channel's
+area is not known yet. The ramp's 16 capacitor units alone hold 26,600 um2 of MIM (device area,
+not drawn).
+
+| cell | width x height (um) | area (um2) | source |
+|---|---|---|---|
+| rs_preamp | 19.12 x 25.53 | 488 | drawn layout |
+| rs_stage2 | 14.86 x 9.93 | 148 | drawn layout |
+| rs_hold | 68.9 x 62.2 | 4286 | drawn layout |
+
+![rs_preamp](rs_preamp.png)
+
+![rs_stage2](rs_stage2.png)
+
+![rs_hold](rs_hold.png)
+
+## Known limits
+
+| item | state |
+|---|---|
+| wake-up stretch goal of 1.5 us | not met: 2.36 us, set by the 144 clocks of tracking at wake-up |
+| storage-cell droop at ff_hot | 0.36 LSB against the specification's 0.5 LSB, above the 0.25 LSB that was planned |
+| acquisition at ss_cold | the switch's 32 kohm at a 400 mV input with the 6.2 pF capacitor at wcs leaves about 0.6 LSB of a full-scale step after 96 clocks of tracking |
+| control logic in the channel decks | simulated as RTL through d_cosim; the gate-level netlist is not simulated, since Icarus 13 cannot compile the PDK's cell models |
+| bias and ramp layout | not drawn |
