@@ -7,10 +7,12 @@ rises past it at 24.414 mV/us, and the comparator's rising edge latches a Gray-c
 take 16.384 us and span 400 mV. The ramp, its bias and the counter are meant to be shared by
 sixteen channels, and the channel's testbenches load the ramp with fifteen more comparators.
 
-Every figure below names its source. The rows of the specification and the project's block
-budgets are tabulated at each corner in [Figures](figures.md), generated from the reports of
-`signoff run` on each configuration, and the crossings of the specification's ranges that the
-sign-off corners leave out are in [Crossings](crossings.md).
+The figures below come from the sign-off run tabulated in [Figures](figures.md), which is
+generated from the reports of `signoff run` on each configuration and from its testbenches' logs,
+unless a figure names another run. In that run the comparator and the storage cell are simulated
+from their extracted layouts, and the bias block and the ramp generator, which are not drawn,
+from their schematics. Linearity comes from the real-number model. The crossings of the
+specification's ranges that the sign-off corners leave out are in [Crossings](crossings.md).
 
 ## Blocks
 
@@ -70,8 +72,9 @@ The four trim pins set the ramp current alone, in steps of 1.75 % from -14 % (00
 the slope error left after trim (the row trimmed_gain in [Figures](figures.md)). The untrimmed
 slope moves by -10.5 % at ss_cold and +12.9 % at ff_hot with the capacitor's corners, so the
 trim range leaves about 1.7 % at ss_cold and 1.1 % at ff_hot for mismatch. The ramp current's
-mismatch sigma is 1.07 % (30 seeds at tt, bias bench, schematic), so a part 3 sigma off at those
-corners keeps a gain error of up to about 1.5 % after trim.
+mismatch sigma is 1.09 % (30 fixed seeds at tt, `signoff sim signoff/channel.toml bias --samples
+30`, schematic), so a part 3 sigma off at those corners keeps a gain error of up to about 1.5 %
+after trim.
 
 ## Linearity and noise
 
@@ -123,6 +126,6 @@ not drawn).
 |---|---|
 | wake-up stretch goal of 1.5 us | not met: 2.36 us, set by the 144 clocks of tracking at wake-up |
 | storage-cell droop at ff_hot | 0.36 LSB against the specification's 0.5 LSB, above the 0.25 LSB that was planned |
-| acquisition at ss_cold | the switch's 32 kohm at a 400 mV input with the 6.2 pF capacitor at wcs leaves about 0.6 LSB of a full-scale step after 96 clocks of tracking |
+| acquisition at ss_cold | an estimate, not a simulated transient: the switch's 32 kohm at a 400 mV input (an operating point at ss_cold) with the 6.2 pF capacitor at wcs leaves about 0.6 LSB of a full-scale step after 96 clocks of tracking |
 | control logic in the channel decks | simulated as RTL through d_cosim; the gate-level netlist is not simulated, since Icarus 13 cannot compile the PDK's cell models |
 | bias and ramp layout | not drawn |
