@@ -79,6 +79,10 @@ def table(config, folder, whole_run):
         for record in csv.DictReader(handle):
             values.setdefault(record["row"], []).append(record)
     corners = [corner["name"] for corner in entries_of(config, "corner")]
+    if not whole_run:
+        measured = {record["where"].split(",")[0].strip() for records in values.values()
+                    for record in records}
+        corners = [corner for corner in corners if corner in measured]
 
     lines = [f"## {name}", ""]
     if report:
@@ -148,6 +152,10 @@ def main():
     arguments = parser.parse_args()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True, check=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True, check=True).stdout.strip()
+    if changed:
+        commit += " with uncommitted changes"
     if arguments.crossings:
         runs = [("sweeps/crossings.toml", "build/signoff/crossings", False)]
         output = ROOT / "doc" / "crossings.md"

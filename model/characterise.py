@@ -51,6 +51,14 @@ def figures_of(text):
     return found
 
 
+def check_log(text, bench):
+    """A run whose log reports an ngspice error or a failed measure is void, since a failed
+    .meas keeps its old value."""
+    for line in text.splitlines():
+        if re.match(r"\s*Error\b", line) or "failed!" in line:
+            raise CharacterisationError(f"{bench}: ngspice reported: {line.strip()}")
+
+
 def require(figures, names, bench):
     missing = [name for name in names if name not in figures]
     if missing:
@@ -104,6 +112,7 @@ class Corner:
         (folder / "run.log").write_text(log)
         if result.returncode != 0:
             raise CharacterisationError(f"{bench}: ngspice exited with {result.returncode}")
+        check_log(log, bench)
         return figures_of(result.stdout)
 
 

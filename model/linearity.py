@@ -51,12 +51,16 @@ def read_transfer(lines, end_marker="end"):
 
 
 def transitions(pairs, top_code):
-    """Input at which the code first reaches each code k, 1 <= k <= top_code; None if never."""
-    edges = [None] * (top_code + 1)
+    """Input at which the code first reaches each code k, 1 <= k <= top_code + 1; None if never.
+
+    Any code above top_code (the overflow) counts as top_code + 1, so a top code that no input
+    gives has no width.
+    """
+    edges = [None] * (top_code + 2)
     previous_volts = None
     reached = 0
     for volts, code in pairs:
-        while reached < min(code, top_code):
+        while reached < min(code, top_code + 1):
             reached += 1
             # midpoint between the last step below and the first step at or above
             edges[reached] = volts if previous_volts is None else 0.5 * (previous_volts + volts)
@@ -104,7 +108,7 @@ def profile(pairs, first_code=128, top_code=1023):
             dnl.append(None)
             continue
         inl.append((edges[k] - (offset + lsb * k)) / lsb)
-        upper = edges[k + 1] if k < top_code else None
+        upper = edges[k + 1]
         if upper is None:
             dnl.append(None)
             continue

@@ -32,6 +32,13 @@ class FiguresTest(unittest.TestCase):
         figures = characterise.figures_of(text)
         self.assertEqual(figures, {"ramp_slope_mv_us": 24.414, "vos_mv": 0.25})
 
+    def test_error_or_failed_measure_voids_a_run(self):
+        characterise.check_log("Warning: spice3 gmin stepping failed\nvos_mv = 1.0", "bench")
+        for line in ("Error: measure  tq  when(WHEN) : out of interval",
+                     " meas tran tq when v(y)=0.6 rise=2 failed!"):
+            with self.assertRaises(CharacterisationError):
+                characterise.check_log(f"vos_mv = 1.0\n{line}", "bench")
+
     def test_missing_figure_fails(self):
         with self.assertRaises(CharacterisationError):
             characterise.require({"a": 1.0}, ["a", "b"], "bench")

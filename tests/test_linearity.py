@@ -78,6 +78,13 @@ class LinearityTest(unittest.TestCase):
         result = linearity(read_transfer(lines))
         self.assertEqual(result.missing_codes, 23)
 
+    def test_top_code_skipped_by_overflow_is_missing(self):
+        edges = ideal_edges()
+        edges[1023] = edges[1024]
+        result = self.figures(edges)
+        self.assertEqual(result.missing_codes, 1)
+        self.assertAlmostEqual(result.dnl_lsb, 1.0, delta=0.07)
+
     def test_worst_in_either_order(self):
         small = self.figures(bowed_edges(0.3))
         large = self.figures(bowed_edges(-1.2))

@@ -42,3 +42,5 @@ SIGNOFF OPEN means that every failure stands on the list of open items, signoff/
 | `signoff sim signoff/channel.toml BENCH --corner tt` | runs one testbench at one corner |
 | `signoff run signoff/channel.toml` | runs every check of the channel |
 | `.ci/run` | builds everything from source, runs the tests and signs off every configuration |
+| `make crossings` | runs the blocks' short testbenches at the crossings of the ranges and writes doc/crossings.md |
+| `make datasheet` | writes doc/figures.md and the datasheet's plots from the last sign-off runs |

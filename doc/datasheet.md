@@ -125,7 +125,7 @@ not drawn).
 | item | state |
 |---|---|
 | wake-up stretch goal of 1.5 us | not met: 2.36 us, set by the 144 clocks of tracking at wake-up |
-| storage-cell droop at ff_hot | 0.36 LSB against the specification's 0.5 LSB, above the 0.25 LSB that was planned |
+| storage-cell droop at ff_hot | 0.35 LSB against the specification's 0.5 LSB, above the 0.25 LSB that was planned |
 | acquisition at ss_cold | an estimate, not a simulated transient: the switch's 32 kohm at a 400 mV input (an operating point at ss_cold) with the 6.2 pF capacitor at wcs leaves about 0.6 LSB of a full-scale step after 96 clocks of tracking |
 | control logic in the channel decks | simulated as RTL through d_cosim; the gate-level netlist is not simulated, since Icarus 13 cannot compile the PDK's cell models |
 | bias and ramp layout | not drawn |

@@ -60,3 +60,25 @@ overflow in the logic and are left out, so the first line is the first step that
 sweep stops at the first overflow after a converted step and closes with "end STEPS", where
 STEPS counts the lines before it, so a truncated output is detected. It is built by
 `make build/model/rs_sweep.vvp` and run as `vvp -n build/model/rs_sweep.vvp +params=FILE`.
+
+## Characterisation
+
+characterise.py is the command of the sign-off benches model and agree. At each corner it runs
+the block decks ramp, delay, offset and noise from benches/ with the corner's models and the
+configured netlists (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`), each in a folder of its own, and
+takes the model's parameters from their figures.
+
+| parameter | from |
+|---|---|
+| v0, slope, curvature | ramp deck: least-squares fit of the loaded ramp over the counting window |
+| step_v | ramp deck: the step one load gives as the fifteen loads trip together |
+| vos | offset deck: trip level less the held level, no mismatch at the corner |
+| td_0 ... td_2 | delay deck: delay from the ramp crossing the held node to the output edge, at 50 to 400 mV, less vos over the nominal slope, fitted by a quadratic |
+| shift_0 ... shift_2 | delay deck: the held node's pedestal after the hold plus its shift as the ramp passes, fitted by a quadratic |
+| noise_v | noise deck: input-referred noise, an estimate from .noise |
+
+`model` then sweeps the model with noise off for four patterns of the fifteen loads (spread at
+50, 75 ... 400 mV, and all at 50, 225 and 400 mV), takes INL and DNL against a best-fit line over
+codes 128 to 1023 (linearity.py), and prints the worst of each, the missing codes, and the
+transition noise in LSB. `agree` also runs the channel deck and prints the largest difference
+between its two codes and the model's for the same held inputs.
