@@ -42,7 +42,7 @@ let start_us = (start_first - ten)*1e6
 * The third conversion, about 10 us after enable, stands for the settled channel.
 meas tran start_settled when v(rst)=half fall=3
 
-* ramp current as the ramp's rise over its first microsecond
+* ramp current as the ramp's rise from 0.3 to 1.3 us after its release
 let first_early = start_first + 0.3u
 let first_late = start_first + 1.3u
 let settled_early = start_settled + 0.3u

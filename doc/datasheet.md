@@ -59,7 +59,7 @@ tracks for 96 clocks before the next hold. The sequence, the ports of the logic 
 constraints are given in rtl/README.md.
 
 The code is the count at the comparator's edge. The ramp starts at about 13.8 mV (the ramp
-current through the start resistor), and the comparator's delay of 100 to 140 ns (6 to 9 counts)
+current through the start resistor), and the comparator's delay of 100 to 145 ns (6 to 9 counts)
 moves every code up, so at tt a held input v converts to about (v - 13.8 mV)/LSB + 8. The map
 leaves 3 sigma of comparator offset inside codes 0 to 1023 over the specified 50 to 400 mV, and an
 input below the ramp's start reads as overflow, because the comparator is already high when the
@@ -81,8 +81,8 @@ after trim.
 INL and DNL come from the real-number model swept in 1/16 LSB steps with noise off, against a
 best-fit line over codes 128 to 1023, worst over four patterns of the fifteen load comparators
 (spread from 50 to 400 mV, and all at 50, 225 and 400 mV). Each load that trips takes about
-9 uV from the ramp, so fifteen loads tripping together leave a DNL of about 0.3 LSB, the largest
-term. The model's parameters are taken at each corner from the block benches (the ramp's start,
+7 uV from the ramp at tt (6 to 9 uV over the corners), so fifteen loads tripping together leave a
+DNL of about 0.3 LSB, the largest term. The model's parameters are taken at each corner from the block benches (the ramp's start,
 slope, curvature and step per load, and the comparator's offset, delay and held-node shift
 against level), and the model is held within 1 LSB of the transistors on the channel's two
 conversions. The comparator's input-referred noise, an estimate from .noise over 1 kHz to 1 GHz,

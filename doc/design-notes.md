@@ -25,6 +25,14 @@ takes `>` as output redirection. Bits are read with `.meas` and rounded to the n
 **Gray count held through CLOSE and DONE.** Clearing it on the disarm edge would let a cmp edge
 racing that edge latch 0 instead of 1023, so the count holds until the next HOLD.
 
+**Top code counted as present when the overflow skipped it.** The linearity measurement capped
+every code at 1023, so a transfer that jumped from 1022 straight to overflow still showed code
+1023. The overflow transition now closes code 1023, and a test skips that code on purpose.
+
+**Stale figures could reach the model.** A failed .meas keeps its old value, and the
+characterisation took figures from a deck whatever its log said. A deck whose log reports an
+ngspice error or a failed measure now voids the run.
+
 ## Comparator
 
 **Charge to the ramp too large.** A 20u/0.5u pair gave 0.6 fC at a trip. After the trip the
