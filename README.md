@@ -10,9 +10,9 @@ run from 1.08 to 1.32 V over 0 to 70 C.
 
 The analog blocks are hand-written SPICE subcircuits in cells/, the conversion control is
 synthesisable SystemVerilog in rtl/, and a real-number SystemVerilog model in model/ takes its
-parameters from the block testbenches at each corner. doc/datasheet.md gives the figures, and
-doc/design_review.rst and doc/design-notes.md record the review of the plan and the failures met
-while the design was built.
+parameters from the block testbenches at each corner. The datasheet gives the figures, and the
+design review of the channel plan and the design notes record the review of the plan and the
+failures met while the design was built (all in doc/).
 
 | folder | contents |
 |---|---|

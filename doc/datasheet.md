@@ -5,7 +5,10 @@ chip, on IHP SG13G2 with sg13_lv devices. The input is held on a 5.6 pF storage 
 rises past it at 24.414 mV/us, and the comparator's rising edge latches a Gray-coded count of the
 62.5 MHz clock. One LSB is 390.625 uV and one count of 16 ns, so the 1024 counts of a conversion
 take 16.384 us and span 400 mV. The ramp, its bias and the counter are meant to be shared by
-sixteen channels, and the channel's testbenches load the ramp with fifteen more comparators.
+sixteen channels, and the channel's testbenches load the ramp with fifteen more comparators. The
+technique, a modified single-slope conversion per channel with a shared ramp and a Gray-code
+counter that allows asynchronous latching, follows Kleinfelder, Levi and Milgrome, "Toward a
+62.5 MHz Analog Virtual Pipeline Integrated Data Acquisition System", sections 6 and 7.
 
 The figures below come from the sign-off run tabulated in [Figures](figures.md), which is
 generated from the reports of `signoff run` on each configuration and from its testbenches' logs,
@@ -56,7 +59,7 @@ ramp's release, and the channel's latch takes the Gray count on the first rising
 and ignores later ones. The conversion ends three clocks after the trip or when the count would
 pass 1023, the ramp is reset, and the code appears with valid two clocks later. The channel then
 tracks for 96 clocks before the next hold. The sequence, the ports of the logic and its timing
-constraints are given in rtl/README.md.
+constraints are given in Conversion control, the description of the logic beside its sources.
 
 The code is the count at the comparator's edge. The ramp starts at about 13.8 mV (the ramp
 current through the start resistor), and the comparator's delay of 100 to 145 ns (6 to 9 counts)
