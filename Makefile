@@ -68,8 +68,8 @@ crossings: all
 datasheet: layout
 	python3 doc/figures.py
 	/usr/bin/python3 doc/plots.py
-	for cell in rs_preamp rs_stage2 rs_hold; do \
-	  $(PYTHON_EXE) doc/layout_png.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
+	for gds in $(LAYOUT); do \
+	  $(PYTHON_EXE) doc/layout_png.py $$gds doc/$$(basename $$gds .gds).png || exit 1; \
 	done
 
 clean:

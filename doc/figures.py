@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("signoff/channel.toml", "signoff/rs_preamp.toml", "signoff/rs_stage2.toml",
            "signoff/rs_hold.toml")
 BENCHES = ("bias", "ramp", "trim", "hold", "delay", "noise", "powerdown", "wake", "channel")
-UNITS = ("_ua", "_na", "_us", "_ns", "_mv", "_uv", "_lsb", "_fc", "_pct", "_mv_us", "_k")
+UNITS = ("_ua", "_na", "_us", "_ns", "_mv", "_uv", "_lsb", "_fc", "_pct", "_k")
 SOURCES = {
     "model": "model",
     "agree": "model and transistors",
@@ -61,6 +61,10 @@ def source_of(row, netlists):
     return "transistors, drawn blocks extracted"
 
 
+def corner_of(record):
+    return record["where"].split(",")[0].strip()
+
+
 def value_text(value):
     return f"{value:.4g}"
 
@@ -80,8 +84,7 @@ def table(config, folder, whole_run):
             values.setdefault(record["row"], []).append(record)
     corners = [corner["name"] for corner in entries_of(config, "corner")]
     if not whole_run:
-        measured = {record["where"].split(",")[0].strip() for records in values.values()
-                    for record in records}
+        measured = {corner_of(record) for records in values.values() for record in records}
         corners = [corner for corner in corners if corner in measured]
 
     lines = [f"## {name}", ""]
@@ -95,8 +98,7 @@ def table(config, folder, whole_run):
             continue
         by_corner = {}
         for record in records:
-            corner = record["where"].split(",")[0].strip()
-            by_corner.setdefault(corner, []).append(float(record["value"]))
+            by_corner.setdefault(corner_of(record), []).append(float(record["value"]))
         cells = []
         for corner in corners:
             found = by_corner.get(corner)
