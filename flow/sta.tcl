@@ -1,11 +1,5 @@
 # one Liberty corner a session, as the corners are signed off
-read_lef $::env(TECH_LEF)
-read_lef $::env(SC_LEF)
-read_liberty $::env(LIBERTY)
-read_db $::env(RESULTS)/6_final.odb
-read_sdc $::env(SDC)
-read_spef $::env(RESULTS)/6_final.spef
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] load.tcl]
 
 # 5 % derate, early and late, on cells and nets
 set_timing_derate -early -cell_delay 0.95

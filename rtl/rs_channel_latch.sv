@@ -14,21 +14,23 @@ module rs_channel_latch
 );
 
   logic       done;
-  logic       take;
   logic [1:0] sync;
 
-  // first edge only: done closes the latch, so chatter after the trip is ignored
-  assign take = arm & ~done;
-
-  // each bit takes its own gray flip-flop through its hold mux, with no decode in between
+  // done, set by an armed cmp edge
   always_ff @(posedge cmp or negedge clear_n)
-    if (!clear_n) begin
-      done    <= 1'b0;
+    if (!clear_n)
+      done <= 1'b0;
+    else if (arm)
+      done <= 1'b1;
+
+  // The bits are enabled by done alone, so a cmp edge racing the fall of arm can
+  // never set done without them. The Gray count is steady across both window edges,
+  // so either outcome is a whole count, and chatter after the trip is ignored.
+  always_ff @(posedge cmp or negedge clear_n)
+    if (!clear_n)
       latched <= '0;
-    end else if (take) begin
-      done    <= 1'b1;
+    else if (!done)
       latched <= gray;
-    end
 
   // done into the clk domain
   always_ff @(posedge clk or negedge rst_n)

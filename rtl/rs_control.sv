@@ -5,7 +5,7 @@ module rs_control
 #(
     parameter int N_CHANNELS = 1,
     parameter int N_WAKE     = 144,
-    parameter int N_SAMPLE   = 96
+    parameter int N_SAMPLE   = 120
 ) (
     input  logic                            clk,
     input  logic                            rst_n,
@@ -25,16 +25,21 @@ module rs_control
     OFF, WAKE, IDLE, SAMPLE, HOLD, CONVERT, CLOSE, DONE
   } state_t;
 
-  localparam int TIMER_BITS = $clog2(N_WAKE > N_SAMPLE ? N_WAKE : N_SAMPLE);
+  localparam int TIMER_BITS = $clog2(N_WAKE > 2 ? N_WAKE : 2);
+  localparam int TRACK_BITS = $clog2(N_SAMPLE > 2 ? N_SAMPLE : 2);
+  localparam logic [TRACK_BITS-1:0] TRACK_LAST = TRACK_BITS'(N_SAMPLE - 1);
 
   state_t                          state;
   state_t                          state_next;
   logic [TIMER_BITS-1:0]           timer;
+  logic [TRACK_BITS-1:0]           track;
   logic                            enabled;
-  logic                            start_level;
   logic                            start_last;
+  logic                            rising;
   logic                            request;
-  logic                            go;
+  logic                            wanted;
+  logic                            tracking;
+  logic                            tracked;
   logic                            arm;
   logic                            clear_n;
   logic                            full;
@@ -45,42 +50,57 @@ module rs_control
   // control inputs
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      enabled     <= 1'b0;
-      start_level <= 1'b0;
-      start_last  <= 1'b0;
+      enabled    <= 1'b0;
+      start_last <= 1'b0;
     end else begin
-      enabled     <= en;
-      start_level <= start;
-      start_last  <= start_level;
+      enabled    <= en;
+      start_last <= start;
     end
 
-  // A rising start is remembered until the next conversion begins, and a start
-  // still high when the channel is free begins another one.
-  assign go = request | start_level;
+  // start and en act on the edge that samples them. A start raised in the last
+  // tracking clock must restart the count before smp falls, which a registered
+  // start would see one edge too late.
+  assign rising   = start & ~start_last;
+  assign wanted   = request | start;
+  assign tracking = state == WAKE || state == IDLE || state == SAMPLE;
+  assign tracked  = track == TRACK_LAST && !rising;
 
+  // one request, merged with every later start until its hold
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       request <= 1'b0;
-    else if (!enabled || (state_next == HOLD && state != HOLD))
+    else if (!en)
       request <= 1'b0;
-    else if (start_level && !start_last)
+    else if (rising)
       request <= 1'b1;
+    else if (state_next == HOLD && state != HOLD)
+      request <= 1'b0;
+
+  // tracking clocks since smp rose or since the last start
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      track <= '0;
+    else if (rising || !tracking)
+      track <= '0;
+    else if (track != TRACK_LAST)
+      track <= track + 1'b1;
 
   // sequence
   always_comb begin
     state_next = state;
     case (state)
-      OFF:     state_next = WAKE;
-      WAKE:    if (timer == TIMER_BITS'(N_WAKE - 1)) state_next = state_t'(go ? HOLD : IDLE);
-      IDLE:    if (go) state_next = HOLD;
-      SAMPLE:  if (timer == TIMER_BITS'(N_SAMPLE - 1)) state_next = state_t'(go ? HOLD : IDLE);
+      OFF:     if (enabled) state_next = WAKE;
+      WAKE:    if (timer == TIMER_BITS'(N_WAKE - 1))
+                 state_next = state_t'(!wanted ? IDLE : tracked ? HOLD : SAMPLE);
+      IDLE:    if (wanted) state_next = SAMPLE;
+      SAMPLE:  if (tracked) state_next = state_t'(wanted ? HOLD : IDLE);
       HOLD:    if (timer == TIMER_BITS'(1)) state_next = CONVERT;
       CONVERT: if (full || &done_sync) state_next = CLOSE;
       CLOSE:   if (timer == TIMER_BITS'(1)) state_next = DONE;
       DONE:    state_next = SAMPLE;
       default: state_next = OFF;
     endcase
-    if (!enabled)
+    if (!en)
       state_next = OFF;
   end
 
@@ -135,13 +155,14 @@ module rs_control
     );
   end
 
-  // result, read in DONE once every done flag has crossed
+  // result, read at the end of DONE once every done flag has crossed; en low in
+  // DONE discards it
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       code  <= '0;
       ovf   <= '0;
       valid <= 1'b0;
-    end else if (state == DONE) begin
+    end else if (state == DONE && state_next == SAMPLE) begin
       for (int channel = 0; channel < N_CHANNELS; channel++) begin
         code[CODE_BITS*channel+:CODE_BITS] <= done_sync[channel]
             ? gray_to_binary(latched[CODE_BITS*channel+:CODE_BITS]) : CODE_FULL;

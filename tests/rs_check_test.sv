@@ -17,6 +17,21 @@ module rs_check_test;
     end
   endtask
 
+  task automatic expect_bit(input bit value, input bit expected, input string what);
+    if (value !== expected) begin
+      failed++;
+      $display("FAIL %s", what);
+    end
+  endtask
+
+  task automatic expect_near(input real value, input real expected, input real tolerance,
+                             input string what);
+    if (!(value >= expected - tolerance && value <= expected + tolerance)) begin
+      failed++;
+      $display("FAIL %s: %g, expected %g", what, value, expected);
+    end
+  endtask
+
   initial begin
     // mid-count latch takes exactly its count
     expect_result(1, 5, 5.5 * T, 10'd5, 1'b0, "mid-count code");
@@ -48,6 +63,46 @@ module rs_check_test;
     // unknown outputs never match
     expect_result(0, 5, 5.5 * T, 10'b00000001x1, 1'b0, "unknown code bit");
     expect_result(0, 5, 5.5 * T, 10'd5, 1'bz, "floating ovf");
+
+    // storage cell settling, one time constant either way
+    expect_near(settled(0.0, 1.0, 210.0, 210.0), 0.632121, 1e-6, "rising step after one tau");
+    expect_near(settled(1.0, 0.0, 210.0, 210.0), 0.367879, 1e-6, "falling step after one tau");
+    expect_near(settled(0.05, 0.07, 0.0, 210.0), 0.05, 1e-12, "no time, no change");
+    expect_near(settled(0.05, 0.4, 1544.0, 210.0), 0.4 - 0.35 * 6.41064e-4, 1e-9,
+                "large step after 96.5 clocks");
+
+    // input aimed at a held level, and back
+    expect_near(input_to_hold(0.1, 0.3, 1536.0, 210.0), 0.0998667, 1e-7,
+                "input aimed past its target");
+    expect_near(settled(0.3, input_to_hold(0.1, 0.3, 1536.0, 210.0), 1536.0, 210.0), 0.1, 1e-12,
+                "aimed input settles to its target");
+
+    // tracking error in LSB, either sign
+    expect_near(error_lsb(0.070039, 0.07, 390.625e-6), 0.09984, 1e-4, "held above its input");
+    expect_near(error_lsb(0.069961, 0.07, 390.625e-6), 0.09984, 1e-4, "held below its input");
+    expect_near(error_lsb(0.07, 0.07, 390.625e-6), 0.0, 1e-12, "held on its input");
+
+    // tracking check at 0.1 LSB, both sides, and garbled inputs that must fail
+    expect_bit(tracked_within(0.070035, 0.07, 390.625e-6, 0.1), 1'b1, "0.09 LSB above");
+    expect_bit(tracked_within(0.069965, 0.07, 390.625e-6, 0.1), 1'b1, "0.09 LSB below");
+    expect_bit(tracked_within(0.070043, 0.07, 390.625e-6, 0.1), 1'b0, "0.11 LSB above");
+    expect_bit(tracked_within(0.069957, 0.07, 390.625e-6, 0.1), 1'b0, "0.11 LSB below");
+    expect_bit(tracked_within(0.070078, 0.07, 390.625e-6, 0.1), 1'b0, "0.2 LSB above");
+    expect_bit(tracked_within(not_a_number(), 0.07, 390.625e-6, 0.1), 1'b0, "held NaN");
+    expect_bit(tracked_within(0.07, 0.07, 0.0, 0.1), 1'b0, "no LSB");
+    expect_bit(tracked_within(settled(0.05, 0.07, 1544.0, 0.0), 0.07, 390.625e-6, 0.1), 1'b0,
+               "cell with no time constant");
+    expect_bit(tracked_within(settled(0.05, 0.07, -16.0, 210.0), 0.07, 390.625e-6, 0.1), 1'b0,
+               "negative tracking time");
+    expect_bit(tracked_within(settled(0.3, input_to_hold(0.1, 0.3, 0.0, 210.0), 1536.0, 210.0),
+                              0.1, 390.625e-6, 0.1), 1'b0, "input aimed with no time");
+
+    // smp fall due: start while tracking, start while busy, no start, wake-up end
+    expect_near(hold_due(1, 1, 1600.0, 160.0, 0.0, 96, T), 3136.0, 1e-9, "start while tracking");
+    expect_near(hold_due(1, 0, 1600.0, 160.0, 0.0, 96, T), 1696.0, 1e-9, "start while busy");
+    expect_near(hold_due(0, 1, 1600.0, 160.0, 0.0, 96, T), 1696.0, 1e-9, "no start");
+    expect_near(hold_due(1, 1, 480.0, 16.0, 2320.0, 96, T), 2320.0, 1e-9, "wake-up ends later");
+    expect_near(hold_due(1, 1, 2080.0, 16.0, 2320.0, 96, T), 3616.0, 1e-9, "start ends later");
 
     if (failed != 0)
       $fatal(1, "rs_check_test: %0d cases failed", failed);

@@ -1,0 +1,14 @@
+module rs_control (clk,
+    cmp);
+ input clk;
+ input cmp;
+
+ wire _000_;
+
+ sg13g2_dfrbpq_1 channels_0__latch_done__DFFE_PN0P_ (.RESET_B(net1),
+    .D(net1),
+    .Q(done),
+    .CLK(clknet_0_cmp));
+ sg13g2_buf_1 input1 (.A(clk),
+    .X(net1));
+endmodule
