@@ -5,7 +5,7 @@ RTL   = rtl/rs_control_pkg.sv rtl/rs_gray_counter.sv rtl/rs_channel_latch.sv rtl
 MODEL = model/rs_model.sv
 CHECK = tb/rs_check_pkg.sv
 
-.PHONY: all rtl model layout logic-bench flow-bench test crossings datasheet clean
+.PHONY: all rtl model layout logic-bench flow-bench test crossings tolerance datasheet clean
 
 all: rtl model layout
 
@@ -56,6 +56,7 @@ test: build/rtl/rs_control_cosim.vvp build/model/rs_sweep.vvp build/test/rs_chec
 	$(VVP) build/test/rs_check_test.vvp
 	$(VVP) build/test/rs_model_test.vvp +params=tests/cases/model_ideal.params
 	$(VVP) build/test/rs_model_test.vvp +defaults
+	$(VVP) build/test/rs_model_test.vvp +params=tests/cases/model_all.params +every_parameter
 	python3 -m unittest discover -s tests -p "test_*.py"
 
 # longer runs, recorded in doc/ rather than run in CI
@@ -63,6 +64,14 @@ crossings: all
 	signoff sim sweeps/crossings.toml bias ramp hold delay noise powerdown -j 4 --out build/signoff/crossings \
 	  --corner ff_hot_low,ss_cold_high,ss_cold_bcs,ff_hot_wcs,tt_cold,tt_hot
 	python3 doc/figures.py --crossings
+
+# the channel deck at reltol=1e-4 at the three corners, to compare its codes with sign-off's
+tolerance: all
+	@mkdir -p build/tolerance
+	sed 's/reltol=1e-3/reltol=1e-4/' benches/channel.sp > build/tolerance/channel_fine.sp
+	grep -q 'reltol=1e-4' build/tolerance/channel_fine.sp
+	signoff sim sweeps/tolerance.toml channel_fine -j 3 --out build/signoff/tolerance \
+	  --corner tt,ss_cold,ff_hot
 
 # figures and plots of the datasheet, from the last `signoff run` of each configuration
 datasheet: layout

@@ -47,10 +47,7 @@ cwire_cmp cmp 0 3f
 .control
 tran 1n 71u 0 20n
 let half = vsupply/2
-meas tran edge when v(cmp)=half rise=1 td=3.2u
-meas tran ramp_trip find v(ramp) at=edge
-meas tran hold_trip find v(hold) at=edge
-let vos_mv = (ramp_trip - hold_trip)*1e3
-print vos_mv
+set ramp_from = 3.2u
 .endc
+.include benches/measure/offset.ngspice
 .end

@@ -14,12 +14,16 @@ vrst rstsource 0 pulse({vdd} 0 2u 0.5n 0.5n 40u 80u)
 rrst rstsource rstin 1k
 xrstbuf rst rstin vdda 0 sg13g2_buf_1
 
-* trim 1000
-vtrimhigh trimhigh 0 {vdd}
-rtrim3 trimhigh trim3 10k
-rtrim2 0 trim2 10k
-rtrim1 0 trim1 10k
-rtrim0 0 trim0 10k
+* trim pins, code 1000 unless the model sets its corner's code
+.param trim_code=8
+vtrim0 trimsource0 0 {vdd*(trim_code - 2*floor(trim_code/2))}
+vtrim1 trimsource1 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
+vtrim2 trimsource2 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
+vtrim3 trimsource3 0 {vdd*floor(trim_code/8)}
+rtrim0 trimsource0 trim0 10k
+rtrim1 trimsource1 trim1 10k
+rtrim2 trimsource2 trim2 10k
+rtrim3 trimsource3 trim3 10k
 
 * blocks
 xbias vdda 0 iref pd vbp vbpc rs_bias
@@ -93,14 +97,14 @@ xloadstage15 vdda 0 vbpload pd preout15 cmp15 rs_stage2
 
 .control
 tran 4n 19u
-set first = $curplot
+set quiet = $curplot
 meas tran supply find v(vdda) at=1u
 let half = supply/2
+set cmp_threshold = $&half
 meas tran start when v(rst)=$&half fall=1
 meas tran rest find v(ramp) at=1.9u
-set halfvalue = $&half
-set startvalue = $&start
-set restvalue = $&rest
+let ramp_rest_mv = 1e3*rest
+print ramp_rest_mv
 
 * second run, the 15 loads all trip where the first ramp stood at mid-window, so
 * the trip falls inside the run whatever the corner does to the slope
@@ -109,53 +113,9 @@ meas tran midlevel find v(ramp) at=middle
 alterparam vload=$&midlevel
 reset
 tran 4n 19u
-meas tran trip when v(cmp1)=$halfvalue rise=1
-let early = trip - 6u
-let late = trip + 2u
-meas tran early2 find v(ramp) at=$&early
-meas tran late2 find v(ramp) at=$&late
-set earlyvalue = $&early
-set latevalue = $&late
-set early2value = $&early2
-set late2value = $&late2
-
-* The step a load gives is the change of the ramp from 6 us before to 2 us
-* after the trip against the first run, because the inputs give up most of
-* their charge over the last 0.1 v before they trip.
-setplot $first
-meas tran early1 find v(ramp) at=$earlyvalue
-meas tran late1 find v(ramp) at=$latevalue
-let ramp_step_uv = 1e6*(($late2value - late1) - ($early2value - early1))/15
-print ramp_step_uv
-
-* least-squares fit of the first run on a 4 ns grid, by orthogonal polynomials
-linearize v(ramp)
-let lsb = 390.625e-6
-let window = 16.384e-6
-let x = time - $startvalue
-let inside = (x ge 0) and (x le window)
-let count = mean(inside)*length(inside)
-let mx = mean(inside*x)*length(x)/count
-let mxx = mean(inside*x*x)*length(x)/count
-let q1 = x - mx
-let b = mean(inside*q1*x*x)/mean(inside*q1*q1)
-let q2 = x*x - mxx - b*q1
-let a0 = mean(inside*v(ramp))*length(x)/count
-let a1 = mean(inside*v(ramp)*q1)/mean(inside*q1*q1)
-let a2 = mean(inside*v(ramp)*q2)/mean(inside*q2*q2)
-
-* Deviation is taken from the second count on, since the release transient of
-* the first 16 ns lies below every input.
-let settled = (x ge 16n) and (x le window)
-let deviation = settled*(v(ramp) - a0 - a1*q1)
-let devmax = vecmax(deviation)
-let devmin = vecmin(deviation)
-
-let ramp_v0_mv = 1e3*(a0 - a1*mx + a2*(b*mx - mxx))
-let ramp_slope_mv_us = 1e-3*a1
-let ramp_k = a2
-let ramp_curv_lsb = (abs(devmax) + abs(devmin) + abs(abs(devmax) - abs(devmin)))/(2*lsb)
-let ramp_rest_mv = 1e3*$restvalue
-print ramp_v0_mv ramp_slope_mv_us ramp_k ramp_curv_lsb ramp_rest_mv
+set tripped = $curplot
+setplot $quiet
 .endc
+.include benches/measure/ramp_step.ngspice
+.include benches/measure/ramp_fit.ngspice
 .end

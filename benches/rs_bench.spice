@@ -17,7 +17,9 @@ xrstdrv rst rstl vddd 0 sg13g2_buf_1
 
 * bench sources: count clock from 50 ohm, reference, reset, enable and start through 1 k; the
 * reference rises with the supplies
-.subckt rs_bench_sources vdda vddd clk iref rst_n en start ten=0.5u
+* start rises with en and falls at tdrop, then a pulse of two clocks from tagain; the defaults
+* leave it high, for back-to-back conversions
+.subckt rs_bench_sources vdda vddd clk iref rst_n en start ten=0.5u tdrop=10 tagain=20
 vclk clksrc 0 pulse(0 {vddd} 8n 0.5n 0.5n 7.5n 16n)
 rclk clksrc clkin 50
 xclkbuf clk clkin vddd 0 sg13g2_buf_1
@@ -28,7 +30,8 @@ vrstn rstnsrc 0 pwl(0 0 0.2u 0 0.2005u {vddd})
 rrstn rstnsrc rst_n 1k
 ven ensrc 0 pwl(0 0 {ten} 0 {ten+0.5n} {vddd})
 ren ensrc en 1k
-vstart startsrc 0 pwl(0 0 {ten} 0 {ten+0.5n} {vddd})
+vstart startsrc 0 pwl(0 0 {ten} 0 {ten+0.5n} {vddd} {tdrop} {vddd} {tdrop+0.5n} 0
++ {tagain} 0 {tagain+0.5n} {vddd} {tagain+32n} {vddd} {tagain+32.5n} 0)
 rstart startsrc start 1k
 .ends rs_bench_sources
 

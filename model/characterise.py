@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Model parameters from the block decks at one corner, and the model's figures.
 
-`characterise.py model` prints INL, DNL and missing codes of the model, worst over four load
-patterns. `characterise.py agree` also runs the channel deck and prints how far the model's codes
-lie from the transistors' for the same held inputs.
+`characterise.py model` runs the trim search and the block decks at the code it finds, and prints
+INL, DNL and missing codes of the model, worst over four load patterns, with the codes at the
+ends of the input range widened by 3 sigma of offset. `characterise.py agree` runs the block decks
+at trim 1000, the channel deck's code, and prints how far the model's codes lie from the
+transistors' for the same held inputs.
 """
 
 import argparse
@@ -11,6 +13,8 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
+from typing import Optional
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -20,8 +24,15 @@ from linearity import linearity, read_transfer, worst  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 LSB = 400e-3 / 1024
 COUNT_PERIOD = 16e-9
-BENCH_SLOPE = LSB / COUNT_PERIOD
 LEVELS_MV = (50, 100, 200, 300, 400)
+OVERFLOW = 1024
+CHANNEL_TRIM = 8
+
+# The plan's budget for the comparator's offset sigma sets the input range that
+# the sweep must convert, wider than the extracted comparator's own sigma.
+OFFSET_SIGMA = 2e-3
+TOP_INPUT = 400e-3 + 3 * OFFSET_SIGMA
+BOTTOM_INPUT = 50e-3 - 3 * OFFSET_SIGMA
 SWEEP = ROOT / "build" / "model" / "rs_sweep.vvp"
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -66,6 +77,16 @@ def require(figures, names, bench):
     return [figures[name] for name in names]
 
 
+def set_parameter(deck_text, name, value):
+    """The deck with its one '.param NAME=VALUE' line set to value."""
+    line = re.compile(rf"^\.param\s+{re.escape(name)}\s*=\s*\S+[ \t]*$",
+                      re.IGNORECASE | re.MULTILINE)
+    found = len(line.findall(deck_text))
+    if found != 1:
+        raise CharacterisationError(f"the deck has {found} lines '.param {name}=...', not one")
+    return line.sub(f".param {name}={value:.12g}", deck_text)
+
+
 def compose(bench_text, header_text, netlist, title):
     """One deck: title, the corner's header, the cells, the kit's cells, then the bench body."""
     body = bench_text.splitlines()[1:]
@@ -95,12 +116,14 @@ class Corner:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.folder = Path(os.environ["SIGNOFF_DIR"])
 
-    def run(self, bench, minutes=30):
+    def run(self, bench, minutes=30, parameters=None):
         """Run benches/BENCH.sp at this corner in a folder of its own and return its figures."""
         folder = self.folder / bench
         folder.mkdir(parents=True, exist_ok=True)
-        deck = compose((ROOT / "benches" / f"{bench}.sp").read_text(), self.header,
-                       self.netlist, f"{bench} deck for the model")
+        text = (ROOT / "benches" / f"{bench}.sp").read_text()
+        for name, value in (parameters or {}).items():
+            text = set_parameter(text, name, value)
+        deck = compose(text, self.header, self.netlist, f"{bench} deck for the model")
         (folder / "run.sp").write_text(deck)
         (folder / ".spiceinit").write_text(spiceinit())
         try:
@@ -155,14 +178,15 @@ def model_parameters(ramp, delay, offset, noise):
         "seed": 1,
     }
 
-    # The delay deck times the output from the ramp crossing the held node, so the
-    # static offset, which the model adds to the threshold, is taken out of it.
+    # The delay deck times the output from the ramp crossing the held node, at the
+    # model's slope, so the static offset, which the model adds to the threshold,
+    # is taken out of it at that slope.
     delays, shifts = [], []
     for level in LEVELS_MV:
         delay_ns, pedestal_uv, kick_uv = require(
             delay, [f"delay_{level}_ns", f"pedestal_uv_{level}", f"kick_uv_{level}"], "delay")
         volts = level * 1e-3
-        delays.append((volts, delay_ns * 1e-9 - parameters["vos"] / BENCH_SLOPE))
+        delays.append((volts, delay_ns * 1e-9 - parameters["vos"] / parameters["slope"]))
         shifts.append((volts, (pedestal_uv + kick_uv) * 1e-6))
     for i, value in enumerate(polynomial_fit(delays, 2)):
         parameters[f"td_{i}"] = value
@@ -202,14 +226,6 @@ def sweep_pairs(lines):
     return pairs[first:]
 
 
-def model_figures(corner, parameters):
-    results = []
-    for name, loads in LOAD_PATTERNS.items():
-        lines = run_model(corner.folder / f"sweep_{name}", parameters, loads)
-        results.append(linearity(sweep_pairs(lines)))
-    return worst(results)
-
-
 def code_for(pairs, volts):
     """The code of the nearest swept input at or below volts."""
     below = [code for level, code in pairs if level <= volts + 1e-12]
@@ -218,14 +234,86 @@ def code_for(pairs, volts):
     return below[-1]
 
 
+@dataclass
+class Coverage:
+    top_v: float
+    code_top: Optional[int]
+    code_bottom: int
+
+
+def coverage(pairs, name):
+    """Highest input converted below the first overflow, and the codes of TOP_INPUT (None where
+    the sweep overflows below it) and BOTTOM_INPUT."""
+    first = next((i for i, (_, code) in enumerate(pairs) if code >= OVERFLOW), None)
+    if first is None:
+        raise CharacterisationError(f"sweep {name}: no overflow, so its top is unknown")
+    if first == 0:
+        raise CharacterisationError(f"sweep {name}: the first input overflows")
+    top = pairs[first - 1][0]
+    converted = pairs[:first]
+    code_top = code_for(converted, TOP_INPUT) if top >= TOP_INPUT else None
+    return Coverage(top, code_top, code_for(converted, BOTTOM_INPUT))
+
+
+def worst_coverage(results):
+    """Lowest top, highest code at the top (None if any pattern overflows below it) and lowest
+    code at the bottom, over load patterns."""
+    if not results:
+        raise CharacterisationError("no sweep to judge")
+    tops = [r.code_top for r in results]
+    return Coverage(min(r.top_v for r in results), None if None in tops else max(tops),
+                    min(r.code_bottom for r in results))
+
+
+def model_figures(corner, parameters):
+    """Worst linearity and coverage over the load patterns, each pattern listed."""
+    results, ranges = [], []
+    for name, loads in LOAD_PATTERNS.items():
+        pairs = sweep_pairs(run_model(corner.folder / f"sweep_{name}", parameters, loads))
+        result = linearity(pairs)
+        results.append(result)
+        ranges.append(coverage(pairs, name))
+        first = next((i for i, (_, code) in enumerate(pairs) if code >= OVERFLOW), 0)
+        top = f"{pairs[first - 1][0] * 1e3:.3f} mV" if first else "unknown"
+        codes = []
+        for volts in (TOP_INPUT, BOTTOM_INPUT):
+            try:
+                codes.append(str(code_for(pairs, volts)))
+            except CharacterisationError:
+                codes.append("none")
+        print(f"# sweep {name}: inl {result.inl_lsb:.4f} dnl {result.dnl_lsb:.4f} "
+              f"missing {result.missing_codes} top {top} codes {codes[0]} and {codes[1]}")
+    return worst(results), worst_coverage(ranges)
+
+
+def code_error(model_codes, channel_codes):
+    """Largest distance between the model's codes and the channel's, input by input."""
+    if not model_codes or len(model_codes) != len(channel_codes):
+        raise CharacterisationError("the model and the channel give unlike sets of codes")
+    return max(abs(model - channel) for model, channel in zip(model_codes, channel_codes))
+
+
+def trim_code_of(value):
+    """The trim search's code, a whole number from 0 to 15."""
+    if value != int(value) or not 0 <= value <= 15:
+        raise CharacterisationError(f"trim: trim_code {value} is not a code from 0 to 15")
+    return int(value)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("figure", choices=["model", "agree"])
     arguments = parser.parse_args()
     try:
         corner = Corner()
-        ramp = corner.run("ramp")
-        delay = corner.run("delay")
+        if arguments.figure == "model":
+            (value,) = require(corner.run("trim"), ["trim_code"], "trim")
+            trim_code = trim_code_of(value)
+        else:
+            trim_code = CHANNEL_TRIM
+        ramp = corner.run("ramp", parameters={"trim_code": trim_code})
+        (slope_mv_us,) = require(ramp, ["ramp_slope_mv_us"], "ramp")
+        delay = corner.run("delay", parameters={"slope_mv_us": slope_mv_us})
         offset = corner.run("offset")
         noise = corner.run("noise")
         parameters = model_parameters(ramp, delay, offset, noise)
@@ -233,12 +321,20 @@ def main():
             print(f"# {name} {value:.6g}")
 
         if arguments.figure == "model":
-            result = model_figures(corner, parameters)
+            result, span = model_figures(corner, parameters)
+            print(f"trim_code = {trim_code}")
             print(f"inl_lsb = {result.inl_lsb:.4f}")
             print(f"dnl_lsb = {result.dnl_lsb:.4f}")
             print(f"missing_codes = {result.missing_codes}")
             print(f"noise_lsb = {parameters['noise_v'] / LSB:.4f}")
             print(f"model_lsb_uv = {result.lsb_v * 1e6:.3f}")
+            if span.code_top is None:
+                print(f"# a sweep overflows below {TOP_INPUT * 1e3:.0f} mV (400 mV + 3 sigma "
+                      f"of offset), so code_400_plus_3sigma is not given")
+            else:
+                print(f"code_400_plus_3sigma = {span.code_top}")
+            print(f"code_50_minus_3sigma = {span.code_bottom}")
+            print(f"sweep_top_mv = {span.top_v * 1e3:.3f}")
         else:
             channel = corner.run("channel", minutes=40)
             code_lo, code_hi, v_lo, v_hi = require(
@@ -249,7 +345,7 @@ def main():
             model_hi = code_for(pairs, v_hi * 1e-3)
             print(f"model_code_lo = {model_lo}")
             print(f"model_code_hi = {model_hi}")
-            print(f"code_err_lsb = {max(abs(model_lo - code_lo), abs(model_hi - code_hi)):.0f}")
+            print(f"code_err_lsb = {code_error([model_lo, model_hi], [code_lo, code_hi]):.0f}")
     except (CharacterisationError, ValueError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

@@ -116,10 +116,44 @@ module rs_model_test;
     model.noise = 0;
   endtask
 
+  // each value differs from its default and from every other parameter's
+  task automatic file_test();
+    real levels [1:15];
+    real sorted [1:9];
+    levels = '{0.3125, 0.0625, 0.2375, 0.1125, 0.3875, 0.0875, 0.1875, 0.2625, 0.1375,
+               0.3375, 0.2125, 0.3625, 0.1625, 0.2875, 0.0725};
+    sorted = '{0.0625, 0.0875, 0.1125, 0.1375, 0.1875, 0.2375, 0.2625, 0.3125, 0.3875};
+    expect_near(model.clock_period, 17.5e-9, 17.5e-21, "clock_period");
+    expect_near(model.v0, 3.25e-3, 3.25e-15, "v0");
+    expect_near(model.slope, 25123.5, 25123.5e-12, "slope");
+    expect_near(model.curvature, -4.5e5, 4.5e-7, "curvature");
+    expect_near(model.step_v, -6.75e-6, 6.75e-18, "step_v");
+    expect_near(model.loads, 9, 0, "loads");
+    for (int i = 1; i <= 15; i++)
+      expect_near(model.load_level[i], levels[i], levels[i] * 1e-12, $sformatf("load_%0d", i));
+    for (int i = 1; i <= 9; i++)
+      expect_near(model.trip_level[i], sorted[i], sorted[i] * 1e-12,
+                  $sformatf("trip level %0d in rising order", i));
+    expect_near(model.vos, 0.65e-3, 0.65e-15, "vos");
+    expect_near(model.shift_0, 1.5e-5, 1.5e-17, "shift_0");
+    expect_near(model.shift_1, -2.5e-4, 2.5e-16, "shift_1");
+    expect_near(model.shift_2, 3.5e-3, 3.5e-15, "shift_2");
+    expect_near(model.shift_3, -4.5e-2, 4.5e-14, "shift_3");
+    expect_near(model.td_0, 1.15e-7, 1.15e-19, "td_0");
+    expect_near(model.td_1, 2.5e-8, 2.5e-20, "td_1");
+    expect_near(model.td_2, -3.5e-8, 3.5e-20, "td_2");
+    expect_near(model.td_3, 4.5e-8, 4.5e-20, "td_3");
+    expect_near(model.noise_v, 0.17e-3, 0.17e-15, "noise_v");
+    expect_near(model.noise, 2, 0, "noise");
+    expect_near(model.seed, 77, 0, "seed");
+  endtask
+
   initial begin
     wait (model.loaded);
     if ($test$plusargs("defaults"))
       defaults_test();
+    else if ($test$plusargs("every_parameter"))
+      file_test();
     else
       ideal_test();
     if (failed != 0)

@@ -9,9 +9,10 @@ import characterise  # noqa: E402
 from characterise import CharacterisationError  # noqa: E402
 
 
-def block_figures(delays_ns, pedestal_uv=0.0, kicks_uv=None, vos_mv=0.0):
+def block_figures(delays_ns, pedestal_uv=0.0, kicks_uv=None, vos_mv=0.0, slope_mv_us=24.414):
     kicks_uv = kicks_uv or [0.0] * 5
-    ramp = {"ramp_v0_mv": 8.0, "ramp_slope_mv_us": 24.414, "ramp_k": 0.0, "ramp_step_uv": 5.0}
+    ramp = {"ramp_v0_mv": 8.0, "ramp_slope_mv_us": slope_mv_us, "ramp_k": 0.0,
+            "ramp_step_uv": 5.0}
     delay = {}
     for level, value, kick in zip(characterise.LEVELS_MV, delays_ns, kicks_uv):
         delay[f"delay_{level}_ns"] = value
@@ -56,13 +57,25 @@ class FitTest(unittest.TestCase):
 
 
 class ParametersTest(unittest.TestCase):
-    def test_offset_leaves_the_delay(self):
-        # 1 mV of offset is 40.96 ns of the nominal ramp
-        parameters = characterise.model_parameters(*block_figures([60.0] * 5, vos_mv=1.0))
-        self.assertAlmostEqual(parameters["td_0"], 60e-9 - 40.96e-9, delta=1e-12)
+    def test_known_parameters(self):
+        ramp = {"ramp_v0_mv": 13.8, "ramp_slope_mv_us": 27.56, "ramp_k": -6.7e5,
+                "ramp_step_uv": -7.2}
+        _, delay, _, _ = block_figures([60.0] * 5)
+        parameters = characterise.model_parameters(ramp, delay, {"vos_mv": -0.35}, {"vn_mv": 0.083})
+        wanted = {"v0": 13.8e-3, "slope": 27.56e3, "curvature": -6.7e5, "step_v": -7.2e-6,
+                  "vos": -0.35e-3, "noise_v": 0.083e-3, "clock_period": 16e-9, "noise": 0}
+        for name, value in wanted.items():
+            with self.subTest(name=name):
+                self.assertAlmostEqual(parameters[name], value, delta=abs(value) * 1e-9)
+
+    def test_offset_leaves_the_delay_at_the_model_slope(self):
+        # 1 mV of offset is 40 ns of a 25 mV/us ramp
+        parameters = characterise.model_parameters(
+            *block_figures([60.0] * 5, vos_mv=1.0, slope_mv_us=25.0))
+        self.assertAlmostEqual(parameters["td_0"], 60e-9 - 40e-9, delta=1e-12)
         self.assertAlmostEqual(parameters["td_1"], 0.0, delta=1e-12)
         self.assertAlmostEqual(parameters["vos"], 1e-3)
-        self.assertAlmostEqual(parameters["slope"], 24.414e3)
+        self.assertAlmostEqual(parameters["slope"], 25e3)
 
     def test_shift_is_pedestal_plus_kick_with_sign(self):
         kicks = [-10.0, -20.0, -40.0, -60.0, -80.0]
@@ -78,6 +91,34 @@ class ParametersTest(unittest.TestCase):
 
 
 class DeckTest(unittest.TestCase):
+    def test_parameter_is_set(self):
+        deck = "title\n.param trim_code=8\nv1 a 0 {trim_code}\n"
+        self.assertEqual(characterise.set_parameter(deck, "trim_code", 13),
+                         "title\n.param trim_code=13\nv1 a 0 {trim_code}\n")
+        self.assertIn(".param slope_mv_us=24.7123",
+                      characterise.set_parameter(".param slope_mv_us = 24.414\n", "slope_mv_us",
+                                                 24.7123))
+
+    def test_missing_or_repeated_parameter_fails(self):
+        for deck in ("title\nv1 a 0 1\n", "title\n.param trim_codes=8\n",
+                     "title\n.param trim_code=8 other=1\n",
+                     "title\n.param trim_code=8\n.param trim_code=9\n"):
+            with self.subTest(deck=deck):
+                with self.assertRaises(CharacterisationError):
+                    characterise.set_parameter(deck, "trim_code", 13)
+
+    def test_decks_hold_the_parameters_that_the_model_sets(self):
+        for bench, name in (("ramp", "trim_code"), ("delay", "slope_mv_us")):
+            text = (characterise.ROOT / "benches" / f"{bench}.sp").read_text()
+            self.assertIn(f".param {name}=3.5\n", characterise.set_parameter(text, name, 3.5))
+
+    def test_trim_code_is_a_whole_code(self):
+        self.assertEqual(characterise.trim_code_of(15.0), 15)
+        self.assertEqual(characterise.trim_code_of(0.0), 0)
+        for value in (8.5, -1.0, 16.0):
+            with self.assertRaises(CharacterisationError):
+                characterise.trim_code_of(value)
+
     def test_compose_places_header_and_paths(self):
         os.environ.setdefault("PDK_ROOT", "/nowhere")
         bench = "title line\n.include cells/rs_channel.spice\n.model c d_cosim sim_args=[\"$ROOT/x\"]\n"
@@ -90,6 +131,19 @@ class DeckTest(unittest.TestCase):
         self.assertIn(str(characterise.ROOT / "x"), deck)
         self.assertNotIn("title line", deck)
 
+    def test_compose_resolves_the_measurement_scripts(self):
+        os.environ.setdefault("PDK_ROOT", "/nowhere")
+        for bench in ("ramp", "delay", "offset"):
+            text = (characterise.ROOT / "benches" / f"{bench}.sp").read_text()
+            deck = characterise.compose(text, "* tt\n", "/run/cells.spice", bench)
+            scripts = [line.split()[1] for line in deck.splitlines()
+                       if line.startswith(".include") and line.endswith(".ngspice")]
+            with self.subTest(bench=bench):
+                self.assertTrue(scripts)
+                for path in scripts:
+                    self.assertTrue(Path(path).is_absolute(), path)
+                    self.assertTrue(Path(path).is_file(), path)
+
 
 class SweepTest(unittest.TestCase):
     def test_code_for_takes_the_step_at_or_below(self):
@@ -99,11 +153,88 @@ class SweepTest(unittest.TestCase):
         with self.assertRaises(CharacterisationError):
             characterise.code_for(pairs, 0.005)
 
+    def test_code_error_is_the_larger_in_either_order(self):
+        self.assertEqual(characterise.code_error([100, 150], [101, 147]), 3)
+        self.assertEqual(characterise.code_error([100, 150], [97, 151]), 3)
+        self.assertEqual(characterise.code_error([150, 100], [147, 101]), 3)
+        self.assertEqual(characterise.code_error([97, 151], [100, 150]), 3)
+        with self.assertRaises(CharacterisationError):
+            characterise.code_error([100], [100, 150])
+        with self.assertRaises(CharacterisationError):
+            characterise.code_error([], [])
+
     def test_leading_overflow_is_dropped(self):
         lines = ["0.001 1024", "0.002 0", "0.003 1", "end 3"]
         self.assertEqual(characterise.sweep_pairs(lines), [(0.002, 0), (0.003, 1)])
         with self.assertRaises(CharacterisationError):
             characterise.sweep_pairs(["0.001 1024", "0.002 1024", "end 2"])
+
+
+LSB_V = 400e-3 / 1024
+STEP = LSB_V / 16
+
+
+def ideal_sweep(v0, top):
+    """Pairs of an ideal transfer from v0, one LSB a code, that overflows above top."""
+    pairs = []
+    for step in range(int(0.5 / STEP)):
+        volts = step * STEP
+        if volts < v0:
+            continue
+        pairs.append((volts, 1024 if volts > top else int((volts - v0) / LSB_V)))
+        if volts > top:
+            break
+    return pairs
+
+
+class CoverageTest(unittest.TestCase):
+    def test_known_codes_and_top(self):
+        result = characterise.coverage(ideal_sweep(10e-3, 0.41), "spread")
+        self.assertAlmostEqual(result.top_v, 0.41, delta=STEP)
+        self.assertEqual(result.code_top, int((0.406 - 10e-3) / LSB_V))
+        self.assertEqual(result.code_bottom, int((0.044 - 10e-3) / LSB_V))
+
+    def test_overflow_below_the_range_gives_no_top_code(self):
+        short = characterise.coverage(ideal_sweep(10e-3, 0.4055), "all_400")
+        self.assertAlmostEqual(short.top_v, 0.4055, delta=STEP)
+        self.assertIsNone(short.code_top)
+        self.assertEqual(characterise.coverage(ideal_sweep(10e-3, 0.4061), "all_400").code_top,
+                         int((0.406 - 10e-3) / LSB_V))
+
+    def test_start_above_the_bottom_fails(self):
+        with self.assertRaises(CharacterisationError):
+            characterise.coverage(ideal_sweep(45e-3, 0.41), "all_50")
+
+    def test_sweep_with_no_overflow_fails(self):
+        pairs = ideal_sweep(10e-3, 0.41)[:-1]
+        with self.assertRaises(CharacterisationError):
+            characterise.coverage(pairs, "spread")
+
+    def test_overflow_inside_the_range_sets_the_top(self):
+        pairs = ideal_sweep(10e-3, 0.41)
+        pairs[5000] = (pairs[5000][0], 1024)
+        result = characterise.coverage(pairs, "spread")
+        self.assertEqual(result.top_v, pairs[4999][0])
+        self.assertIsNone(result.code_top)
+
+    def test_worst_in_either_order(self):
+        low = characterise.Coverage(top_v=0.407, code_top=1020, code_bottom=80)
+        high = characterise.Coverage(top_v=0.420, code_top=1001, code_bottom=95)
+        for pair in ((low, high), (high, low)):
+            result = characterise.worst_coverage(list(pair))
+            self.assertEqual(result.top_v, 0.407)
+            self.assertEqual(result.code_top, 1020)
+            self.assertEqual(result.code_bottom, 80)
+        mixed = characterise.Coverage(top_v=0.430, code_top=1010, code_bottom=70)
+        for pair in ((high, mixed), (mixed, high)):
+            result = characterise.worst_coverage(list(pair))
+            self.assertEqual((result.top_v, result.code_top, result.code_bottom), (0.420, 1010, 70))
+        short = characterise.Coverage(top_v=0.401, code_top=None, code_bottom=90)
+        for pair in ((low, short), (short, low)):
+            result = characterise.worst_coverage(list(pair))
+            self.assertEqual((result.top_v, result.code_top, result.code_bottom), (0.401, None, 80))
+        with self.assertRaises(CharacterisationError):
+            characterise.worst_coverage([])
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
-from linearity import TransferError, linearity, read_transfer, worst  # noqa: E402
+from linearity import Linearity, TransferError, linearity, read_transfer, worst  # noqa: E402
 
 LSB = 400e-3 / 1024
 STEPS = 16
@@ -118,6 +118,24 @@ class LinearityTest(unittest.TestCase):
             read_transfer([])
         with self.assertRaises(TransferError):
             worst([])
+
+
+class WorstTest(unittest.TestCase):
+    def test_each_figure_from_its_own_worst_pattern(self):
+        spread = Linearity(inl_lsb=0.31, dnl_lsb=0.12, missing_codes=0, lsb_v=LSB, offset_v=0.0)
+        all_50 = Linearity(inl_lsb=0.22, dnl_lsb=0.41, missing_codes=2, lsb_v=LSB, offset_v=0.0)
+        for pair in ((spread, all_50), (all_50, spread)):
+            result = worst(list(pair))
+            self.assertEqual(result.inl_lsb, 0.31)
+            self.assertEqual(result.dnl_lsb, 0.41)
+            self.assertEqual(result.missing_codes, 2)
+
+    def test_missing_codes_in_either_order(self):
+        none = Linearity(inl_lsb=0.5, dnl_lsb=0.3, missing_codes=0, lsb_v=LSB, offset_v=0.0)
+        three = Linearity(inl_lsb=0.5, dnl_lsb=0.3, missing_codes=3, lsb_v=LSB, offset_v=0.0)
+        one = Linearity(inl_lsb=0.5, dnl_lsb=0.3, missing_codes=1, lsb_v=LSB, offset_v=0.0)
+        for order in ((none, three, one), (three, one, none), (one, none, three)):
+            self.assertEqual(worst(list(order)).missing_codes, 3)
 
 
 if __name__ == "__main__":
