@@ -62,11 +62,19 @@ xcap15 ramp bottom cap_cmim w=40.8u l=40.8u
 xcap16 ramp bottom cap_cmim w=40.8u l=40.8u
 
 * start level and reset
-xstart bottom vss vss rppd w=1u l=45u $ 12 kohm, a start near 14 mv leaves room for the delay and 3 sigma of offset below code 1023
+xstart bottom vss vss rppd w=1u l=63u $ 17 kohm: a start near 16 mv at ff_hot keeps 400 mv + 3 sigma of offset below overflow at the trimmed slope
 xreset ramp rst bottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow, as its off leak bends the ramp at ff and 70 c, and still empties 40 pf in 0.1 us
+
+* The reset switch's channel charge lands on the ramp and bottom plates together
+* and drains through the start resistor over several counts. A dummy of the same
+* size on the bottom plates, turned on as the switch turns off, takes it back.
+xrstinvp rstb rst vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrstinvn rstb rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdummy bottom rstb bottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as the reset switch
 
 * wire loads, estimates
 cwire_bottom bottom vss 180f $ estimate, bottom plates of the array to substrate
 cwire_ramp_int ramp vss 60f $ estimate, top plate straps of the array
 cwire_vbp_int vbp vss 5f $ estimate, bias lines across the sources
+cwire_rstb rstb vss 2f $ estimate, inverter to the dummy
 .ends rs_ramp

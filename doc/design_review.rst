@@ -1,10 +1,10 @@
 Design review of the channel plan
 =================================
 
-The plan was read against the specification before any circuit was designed, by reviewers who had
-no part in it. They worked concrete cases by hand and from the PDK's files and simulated nothing.
-Each row is a failing case they showed, the change made to the plan, and the run that now covers
-it.
+The plan was read against the specification before any circuit was designed, apart from its
+making. Concrete cases were worked by arithmetic and from the PDK's files, and nothing was
+simulated. Each row is a failing case shown there, the change made to the plan, and the run that
+now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +63,8 @@ it.
      - blocks
      - The code map is placed about 20 LSB low by starting the ramp near +8 mV, and the model is
        swept by code.
-     - channel codes at 50 and 70 mV; model transfer at 400 mV with 3 sigma of offset either way
+     - channel codes at 50 and 70 mV; the model bench prints the codes of 400 mV + 3 sigma
+       and 50 mV - 3 sigma at the trimmed slope. No row holds them yet (review-S3).
    * - DR8
      - A plain NMOS mirror moves the ramp current by 5.6 % from tt to ff_hot, so the 50 to 70 mV
        step misses the 8 LSB row with the capacitor at bcs.
@@ -75,7 +76,9 @@ it.
        parts that no code trims.
      - margin
      - Code 1000 is nominal, step 1.75 % (-14 to +12.25 %), mirror devices of at least 50 um2.
-     - trim bench, gain error after trim at each corner
+     - trim bench, gain error after trim at each corner. The case is still open: the
+       search picks an end code at ss_cold and ff_hot, so mismatch is not covered
+       (review-R3, review-C2).
    * - DR10
      - Wake settling was stated on vbp, where one LSB of ramp current is only 30 to 35 uV.
      - margin
@@ -99,3 +102,238 @@ Found sound on reading: the polarity from ramp to cmp, the converting current ne
 an offset near 2 mV with about 10 um2 a device, noise near 0.1 mV, the one-code error of a Gray
 mid-transition, harmless chatter with first-edge capture, and the CPU time of the channel deck and
 of the whole run.
+
+Review of the first landed channel
+==================================
+
+The channel as it first signed off at three corners was read block by block, and each case was
+worked in short runs of the project's decks, in Icarus, or by arithmetic where the row says so. The
+rows below give the case, the fix and what covers it now. A fix that is not built yet is named
+with its key on the list of open items (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - IDLE went to HOLD on a request, so smp fell one or two clocks after START. With the
+       storage cell's 0.21 us time constant at ss_cold, a readout that switched VIN from 50 to
+       70 mV and pulsed START got code 106 instead of 151 in Icarus. On transistors the held
+       level was 60.8 mV and the code step 23.2 LSB short at tt.
+     - blocks
+     - A request from IDLE enters SAMPLE, so every conversion tracks for at least N_SAMPLE
+       clocks after its START, and VIN may change in the clock of START.
+     - logic bench with an RC storage cell; channel deck, second conversion from IDLE at
+       every corner
+   * - R2
+     - The model's ramp ran at trim 1000 at every corner, so at ss_cold the sweep ended at
+       369.7 mV and at ff_hot it ran 60 mV past the delay and shift fits.
+     - blocks
+     - The model bench runs the trim search at its corner and the ramp and delay decks at the
+       code found, and the sweep fails unless it converts 400 mV plus 3 sigma of offset.
+     - model bench at every corner
+   * - R3
+     - The trim search picked 1111 at ss_cold and 0001 at ff_hot, so a part one sigma slow at
+       ss_cold had no code within the trimmed-gain row, and 400 mV plus 3 sigma at ff_hot came
+       within 0.3 mV of overflow.
+     - blocks
+     - Trim range centred with 3 sigma of ramp mismatch to spare, code map placed lower, a
+       30-seed trim run at ss_cold and ff_hot.
+     - not built yet (review-R3); the model bench prints the codes of 400 mV + 3 sigma and
+       50 mV - 3 sigma
+   * - R4
+     - Every bench shunted the 500 nA reference with 20 Mohm, which took 16 to 29 nA, so the
+       design was centred on 477 nA at the pin.
+     - blocks
+     - A cascoded reference source of at least 1 Gohm in every bench, and the ramp recentred.
+     - not built yet (review-R4)
+   * - R5
+     - rs_bias sinks the whole reference in power-down, and the bench's source returns to
+       ground, so the power-down current misses it (560 nA with the source on VDDA).
+     - blocks
+     - The reference path opened in power-down with its pin held inside the rails, and the
+       benches' reference drawn from VDDA.
+     - not built yet (review-R5)
+   * - R6
+     - pd, smp and rst reach buffers on VDDA at VDDD levels, so at ff_hot with VDDD at 1.08 V
+       and VDDA at 1.32 V the channel draws 771 nA in power-down.
+     - blocks at a supply split
+     - Level shifters into VDDA, and crossings with the supplies split both ways.
+     - not built yet (review-R6)
+   * - R7
+     - After 96 clocks a 50 to 400 mV step at ss_cold leaves 0.18 LSB on the storage cell.
+     - margin
+     - A tracking row at ss_cold for both step directions, within 0.1 LSB.
+     - not built yet (review-R7)
+   * - R8
+     - The channel's own stage-2 load hangs on the ramp source's vbp, and its trip steps the
+       ramp by 56 uV at tt, which sixteen channels would make 2.2 LSB.
+     - margin, blocks the array
+     - A bias leg of the comparators' own (vbc), and the ramp bench tripping the channel's
+       own comparator.
+     - not built yet (review-R8)
+   * - R9
+     - In the routed netlist a cmp edge in the skew where arm falls at the closing edge could
+       set done while bit 9 kept its cleared 0, so full scale read as code 0 (read from the
+       netlist, not simulated).
+     - margin
+     - The latched bits are enabled by the done flag alone, and only done is gated by arm.
+     - gate-level run of the routed netlist in the flow bench, cmp edges swept across the
+       closing edge and count edges (row gate_level). The old latch, routed and run the
+       same way at 1 ps steps, gave no wrong code, so the race stays a reading of the
+       netlist and no planted fault guards the fix.
+   * - R10
+     - One request bit held every START, so pulses during CONVERT and SAMPLE gave one
+       conversion with nothing said.
+     - margin
+     - One request is held while the channel is busy and a further one is merged with it, as
+       the logic's description states.
+     - logic bench, a START in every state
+   * - R11
+     - ramp.sp printed the best line's slope with v0 and curvature from the quadratic, so the
+       model ramp was 0.45 LSB off at full scale at ff_hot.
+     - margin
+     - Start, slope and curvature from one quadratic fit, with a synthetic ramp as its
+       known-answer test.
+     - measurement tests (make test)
+   * - R12
+     - worst() taking the minimum of missing codes, step_v times 1000 and v0 times 2 each
+       passed every test, and the agreement's worst was untested.
+     - margin
+     - Known-answer tests for every measurement the project writes, unequal values in both
+       orders wherever a worst is taken.
+     - make test, and the three mutations as planted faults
+   * - R13
+     - The README had no block diagram or table of results, the datasheet's trim margins were
+       wrong, DR7's run did not exist, the reason given for no gate-level run was untrue, valid
+       comes three clocks after the window, and the checks not run were not said.
+     - untrue
+     - Each corrected. The trim margins follow the trim bench, and the channel's area is on
+       the list of open items.
+     - README, datasheet, this table
+   * - R14
+     - `make layout` needs PDK_ROOT exported, `make datasheet` needs matplotlib, and the README
+       does not say that `make all` must precede a bench.
+     - missing
+     - A set-up that a fresh machine runs from the README.
+     - not built yet (review-R14)
+   * - R15
+     - The schematic preamp pair is ng=2 and the mirror ng=1, while the layout draws four and
+       two fingers.
+     - margin
+     - The drawn fingers and diffusions in the schematic.
+     - not built yet (review-R15)
+   * - R16
+     - The hold capacitor's top plate has nothing above it, so 1 fF from a logic line moves
+       the held level by 0.55 LSB (by arithmetic).
+     - margin
+     - A TopMetal2 shield on vss, or a keep-out in the datasheet.
+     - not built yet (review-R16)
+   * - R17
+     - The channel deck runs at reltol=1e-3, checked against the default at ff_hot only, while
+       the agreement sat at its limit at ss_cold and ff_hot.
+     - margin
+     - One recorded comparison with reltol=1e-4 at all three corners.
+     - design notes, solver tolerance of the channel deck
+
+Review of the plan's changes
+============================
+
+The changes above were read against the specification apart from their making, by reading and
+arithmetic only; nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A cross-coupled level shifter holds no state while VDDD is off, so with VDDA up and pd
+       low the channel draws about 5 uA.
+     - blocks
+     - pd and rst held asserted while VDDD is low.
+     - not built yet (review-C1, with the level shifters)
+   * - C2
+     - Four binary trim pins cannot give both the 3 sigma range and 0.9 % at once: the step
+       must be at least 2.02 %.
+     - margin
+     - A step near 2.05 % that puts the nominal corners within 0.9 % of a code, the 3 sigma
+       residual reported, and the code map placed for it.
+     - not built yet (review-C2)
+   * - C3
+     - A START during SAMPLE switched VIN under the conversion being tracked, so that
+       conversion took a half-settled input with no flag.
+     - blocks
+     - A START while smp is high restarts the N_SAMPLE count and is merged with the request
+       being tracked. VIN must be stable from its START until smp falls for its conversion.
+     - logic bench, a START early and late in SAMPLE with VIN switched
+   * - C4
+     - A trim bit driven from VDDD at 1.08 V against VDDA at 1.32 V leaks about 10 nA at
+       ff_hot through the trim switch.
+     - margin
+     - TRIM[3:0] are static pins in the VDDA domain.
+     - datasheet, pins table; not built into a bench yet (review-C4)
+   * - C5
+     - The vbc leg's gate load at equal lengths adds about 2 us of wake-up.
+     - margin
+     - The ratio set by length, and the bias budget raised to 2 uA.
+     - not built yet (review-C5, with the vbc leg)
+
+Second review of the plan
+=========================
+
+These cases were found by reading the plan and the specification, and nothing was simulated
+for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the start resistor in the reset path, 40 pF resets with a 0.33 us time constant,
+       so after a full-scale conversion the next ramp starts 2.9 mV high and the next code
+       reads about 7 LSB low.
+     - blocks
+     - The resistor returns the capacitor's bottom plates to vss and the reset switch shorts
+       the capacitor alone (in the first channel, see the design notes).
+     - circuit fixed; the ramp's start after a full-scale conversion, an overflow and a long
+       reset is not benched yet (review-S1)
+   * - S2
+     - A model run at trim 1000 at ss_cold ends its sweep near 368 mV, so a comparator whose
+       delay grows above 370 mV passes INL, DNL and missing codes.
+     - blocks
+     - The model runs at each corner's trimmed code, and the row model_range holds its sweep
+       up to 400 mV plus 3 sigma of offset.
+     - model bench at every corner (rows inl, dnl, missing_codes and model_range)
+   * - S3
+     - A 20 LSB shift of the code map does not keep 400 mV with +3 sigma of offset and the
+       slowest trimmed slope out of overflow.
+     - blocks
+     - The map placed lower, checked at every corner with the model.
+     - partly: the start resistor was raised to 17 kohm, and at each corner's trimmed slope
+       the model converts 406 mV at code 1016 or lower (row model_range); the slowest slope
+       that the trim leaves with mismatch is not included yet (review-S3)
+   * - S4
+     - START did not define when VIN is sampled, or what a request made while busy does.
+     - blocks
+     - The start contract of R1, R10 and C3.
+     - logic bench, a START in every state
+   * - S5
+     - DNL from the spread load pattern alone misses fifteen loads tripping together.
+     - margin
+     - DNL and missing codes are already taken as the worst over the four load patterns.
+     - model bench; linearity tests of the worst over patterns

@@ -12,7 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("signoff/channel.toml", "signoff/rs_preamp.toml", "signoff/rs_stage2.toml",
            "signoff/rs_hold.toml")
-BENCHES = ("bias", "ramp", "trim", "hold", "delay", "noise", "powerdown", "wake", "channel")
+BENCHES = ("bias", "ramp", "trim", "hold", "delay", "noise", "powerdown", "wake", "channel", "model")
+COMMANDS = ("model",)
 UNITS = ("_ua", "_na", "_us", "_ns", "_mv", "_uv", "_lsb", "_fc", "_pct", "_k")
 SOURCES = {
     "model": "model",
@@ -127,17 +128,19 @@ def bench_figures(folder):
     from characterise import figures_of
 
     lines = ["## Bench figures", "",
-             "Figures printed by the channel's testbenches in the same run, drawn blocks extracted.", ""]
+             "Figures printed by the channel's testbenches in the same run, drawn blocks extracted.",
+             "Those under model come from the real-number model at the trim code that its corner's",
+             "search finds.", ""]
     for bench in BENCHES:
         found = {}
         for corner in ("tt", "ss_cold", "ff_hot"):
-            log = folder / "spec" / bench / corner / "run.log"
+            log = folder / "spec" / bench / corner / ("command.log" if bench in COMMANDS else "run.log")
             if log.exists():
                 found[corner] = figures_of(log.read_text())
         if not found:
             raise ReportError(f"no run.log of bench {bench} in {folder.relative_to(ROOT)}")
         names = sorted({name for figures in found.values() for name in figures
-                        if name.endswith(UNITS) or name.startswith("code_")})
+                        if name.endswith(UNITS) or name.startswith(("code_", "trim_code"))})
         lines += [f"### {bench}", "", "| figure | tt | ss_cold | ff_hot |", "|---|---|---|---|"]
         for name in names:
             cells = [value_text(found[c][name]) if name in found.get(c, {}) else ""

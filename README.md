@@ -8,6 +8,58 @@ moves is at most one code off. Full scale is 0 to 400 mV in 1024 counts of 16 ns
 390.625 uV, 16.384 us a conversion), the specified input range is 50 to 400 mV, and the supplies
 run from 1.08 to 1.32 V over 0 to 70 C.
 
+```
+              pd                    rst   TRIM[3:0]
+               |                     |      |
+ IREF ---> rs_bias ---vbp, vbpc---> rs_ramp ---ramp---+---> 15 more comparator inputs
+                                                      |
+                                                      v
+ VIN ----> rs_hold ----vhold----------------------> rs_preamp ---> rs_stage2 ---cmp---+
+              |                                                                       |
+             smp                                                                      v
+ clk, rst_n, en, start --------------------------------------------------------> rs_control
+                                                      pd, smp, rst, CODE[9:0], OVF, VALID, READY
+```
+
+rs_bias mirrors the reference into the ramp's cascoded PMOS source and the comparator's bias.
+rs_ramp charges 40 pF of MIM from a start level set by the ramp current through a resistor, and
+its four trim pins set the slope. rs_hold samples VIN on 5.6 pF of MIM while smp is high. The
+comparator (rs_preamp and rs_stage2) trips when the ramp passes the held level, and rs_control
+latches the Gray count on that edge, reports the binary code, and sequences wake-up, tracking,
+ramp reset and overflow. Buffers on VDDA take pd, smp and rst to the analog blocks, and one on
+VDDD returns cmp.
+
+## Results
+
+Figures of the sign-off run recorded in doc/figures.md (`signoff run signoff/channel.toml`, and
+the commit it names), at tt, ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C). The
+comparator and the storage cell are simulated from their extracted layouts, and the bias block
+and the ramp, which are not drawn yet, from their schematics.
+
+| figure | limit | tt | ss_cold | ff_hot | view |
+|---|---|---|---|---|---|
+| INL, codes 128 to 1023 | at most 1 LSB | 0.22 | 0.14 | 0.31 | model at the trimmed slope |
+| DNL | at most 0.5 LSB | 0.25 | 0.25 | 0.37 | model at the trimmed slope |
+| missing codes | none | 0 | 0 | 0 | model at the trimmed slope |
+| highest input below overflow | at least 406 mV | 414.5 | 419.5 | 408.7 | model at the trimmed slope |
+| model against transistors | at most 1 LSB | 0 | 1 | 0 | model and channel deck |
+| second code's error, started from IDLE | at most 2 LSB (tt), 8 LSB | 0.2 | 6.8 | 6.2 | channel deck, trim 1000 |
+| comparator offset sigma | at most 3 mV | 1.39 | | | extracted comparator, 30 seeds |
+| comparator noise | at most 0.15 mV rms | 0.064 | 0.065 | 0.081 | extracted comparator, .noise estimate |
+| VDDA current converting | at most 8 uA | 3.08 | | | channel deck |
+| VDDA current in power-down | at most 50 nA | 0.83 | 0.11 | 18.0 | powerdown deck |
+| enable to first conversion | at most 3 us | 2.36 | 2.36 | 2.36 | wake deck |
+| gain error after trim | within 0.9 % | -0.03 | 0.15 | -0.77 | trim deck |
+| logic bench failures | none | 0 | | | RTL in Icarus, 1291 conversions |
+| gate-level failures | none | 0 | | | routed netlist in Icarus, 1206 conversions |
+| worst setup slack, slow and fast | at least 0 ns | 3.00, 3.59 | | | routed netlist, OpenSTA |
+
+The bias block and the ramp are simulated from their schematics, and the comparator and storage
+cell from their extracted layouts. The wake-up stretch goal of 1.5 us is missed (2.36 us).
+
+Open items, misses included, stand in signoff/pending, which CI prints. The datasheet
+(doc/datasheet.md) gives operation, timing and the remaining figures.
+
 The analog blocks are hand-written SPICE subcircuits in cells/, the conversion control is
 synthesisable SystemVerilog in rtl/, and a real-number SystemVerilog model in model/ takes its
 parameters from the block testbenches at each corner. The datasheet gives the figures, and the
@@ -44,3 +96,6 @@ SIGNOFF OPEN means that every failure stands on the list of open items, signoff/
 | `.ci/run` | builds everything from source, runs the tests and signs off every configuration |
 | `make crossings` | runs the blocks' short testbenches at the crossings of the ranges and writes doc/crossings.md |
 | `make datasheet` | writes doc/figures.md and the datasheet's plots from the last sign-off runs |
+| `make -s logic-bench` | runs the logic's self-checking testbench in Icarus |
+| `make -s flow-bench` | takes the control logic through the OpenROAD flow, times it and runs the routed netlist at gate level |
+| `make tolerance` | runs the channel deck at reltol=1e-4 at three corners, to compare its codes with sign-off's |

@@ -53,31 +53,58 @@ specification's ranges that the sign-off corners leave out are in [Crossings](cr
 
 While en is low the analog blocks are powered down: vbp and vbpc are pulled to VDDA, the NMOS
 mirror gates are grounded and the reference is dumped to vss. When en rises the channel tracks
-its input for 144 clocks, holds it for two, and releases the ramp; the first conversion starts
-147 clocks (2.352 us) after the first clock edge that sees en high. The counter counts from the
-ramp's release, and the channel's latch takes the Gray count on the first rising comparator edge
-and ignores later ones. The conversion ends three clocks after the trip or when the count would
-pass 1023, the ramp is reset, and the code appears with valid two clocks later. The channel then
-tracks for 96 clocks before the next hold. The sequence, the ports of the logic and its timing
-constraints are given in Conversion control, the description of the logic beside its sources.
+its input for 144 clocks, holds it for two, and releases the ramp. With start high when en rises,
+the first conversion starts 147 clocks (2.352 us) after the first clock edge that sees en high.
+The counter counts from the ramp's release, and the channel's latch takes the Gray count on the
+first rising comparator edge and ignores later ones. The conversion ends three clocks after the
+trip or when the count would pass 1023, the ramp is reset, and the code appears with valid three
+clocks later. The channel then tracks its input for 120 clocks (N_SAMPLE) and holds it for the
+next conversion if one was asked for, or goes on tracking in IDLE. The ports of the logic and its
+timing constraints are given in Conversion control, the description of the logic beside its
+sources.
 
-The code is the count at the comparator's edge. The ramp starts at about 13.8 mV (the ramp
-current through the start resistor), and the comparator's delay of 100 to 145 ns (6 to 9 counts)
-moves every code up, so at tt a held input v converts to about (v - 13.8 mV)/LSB + 8. The map
-leaves 3 sigma of comparator offset inside codes 0 to 1023 over the specified 50 to 400 mV, and an
-input below the ramp's start reads as overflow, because the comparator is already high when the
-ramp is released.
+### Starting a conversion
+
+A start is a clock edge that samples start high after one that sampled it low. Every conversion
+tracks its input for at least 120 clocks after the start that asks for it, so a readout may
+switch vin and raise start in the same clock period. vin must then stay stable until smp falls
+for that conversion, which is the edge the table gives. The channel holds one request, and
+further starts before that conversion begins merge with it, so the conversion takes the input of
+the last of them.
+
+| state at the start | the start | vin must hold until |
+|---|---|---|
+| WAKE | asks for the first conversion and restarts the tracking count | 120 clocks after the start, or the end of WAKE if later |
+| IDLE | asks for a conversion and enters SAMPLE | 120 clocks after the start |
+| SAMPLE | merges with the request and restarts the tracking count | 120 clocks after the start |
+| HOLD, CONVERT, CLOSE, DONE | is held for the SAMPLE that follows DONE | 120 clocks after the next valid rise |
+
+valid falls on the edge where smp falls, and the code of a request comes with the first valid
+rise after that. From IDLE a code comes at most 1149 clocks (18.4 us) after its start. start held
+high gives conversions back to back. en low at any time returns the channel to OFF on the edge
+that samples it, clears the request and discards a conversion in progress.
+
+The code is the count at the comparator's edge. The ramp starts at about 18.4 mV at tt (17.0 to
+20.4 mV over the corners, the ramp current through the start resistor), and the comparator's
+delay of 100 to 145 ns (6 to 9 counts) moves every code up, so at tt a held input v converts to
+about (v - 18.4 mV)/LSB + 8. At the trim code that each corner's search finds, the model converts
+406 mV (400 mV with 3 sigma of the 2 mV offset budget) at code 989 to 1016 and 44 mV at code 62
+to 81, so that range stays clear of overflow and of the ramp's start. The slower slope that the
+trim leaves in a mismatched part is not yet in this margin. An input below the ramp's start reads
+as overflow, because the comparator is already high when the ramp is released.
 
 ## Trim
 
 The four trim pins set the ramp current alone, in steps of 1.75 % from -14 % (0000) to +12.25 %
 (1111), with 1000 nominal. The trim bench searches the sixteen codes at each corner and reports
 the slope error left after trim (the row trimmed_gain in [Figures](figures.md)). The untrimmed
-slope moves by -10.5 % at ss_cold and +12.9 % at ff_hot with the capacitor's corners, so the
-trim range leaves about 1.7 % at ss_cold and 1.1 % at ff_hot for mismatch. The ramp current's
-mismatch sigma is 1.09 % (30 fixed seeds at tt, `signoff sim signoff/channel.toml bias --samples
-30`, schematic), so a part 3 sigma off at those corners keeps a gain error of up to about 1.5 %
-after trim.
+slope moves by about -10.5 % at ss_cold and +12.9 % at ff_hot with the capacitor's corners, so the
+search picks the top code (1111) at ss_cold and code 0001 at ff_hot, and the trim range leaves
+about 0.15 % of ramp current to spare at ss_cold and 2.8 % at ff_hot. The ramp current's mismatch
+sigma is 1.09 % (30 fixed seeds at tt, `signoff sim signoff/channel.toml bias --samples 30`,
+schematic), so a part slower than typical by about a sixth of a sigma at ss_cold cannot be trimmed
+to within 0.9 %. No run of the trim search over mismatch samples exists yet. Both are open items
+(review-R3 and review-C2 in signoff/pending).
 
 ## Linearity and noise
 
@@ -129,6 +156,7 @@ not drawn).
 |---|---|
 | wake-up stretch goal of 1.5 us | not met: 2.36 us, set by the 144 clocks of tracking at wake-up |
 | storage-cell droop at ff_hot | 0.35 LSB against the specification's 0.5 LSB, above the 0.25 LSB that was planned |
-| acquisition at ss_cold | an estimate, not a simulated transient: the switch's 32 kohm at a 400 mV input (an operating point at ss_cold) with the 6.2 pF capacitor at wcs leaves about 0.6 LSB of a full-scale step after 96 clocks of tracking |
-| control logic in the channel decks | simulated as RTL through d_cosim; the gate-level netlist is not simulated, since Icarus 13 cannot compile the PDK's cell models |
+| acquisition at ss_cold | an estimate, not a simulated transient: the switch's 32 kohm at a 400 mV input (an operating point at ss_cold) with the 6.2 pF capacitor at wcs leaves about 0.05 LSB of a full-scale step after 120 clocks of tracking (0.6 LSB after the 96 clocks used before); no bench holds the tracking to 0.1 LSB yet |
+| control logic in the channel decks | simulated as RTL through d_cosim; the routed netlist is simulated at gate level only in its own bench (Icarus with the kit's cell models and the flow's SDF, cmp swept across the window's edges), not inside the analog decks |
+| checks not run | antenna rules on the drawn cells (the flow checks antennas on the routed control logic only), metal density, and wire resistance: the drawn cells are extracted with capacitance only |
 | bias and ramp layout | not drawn |

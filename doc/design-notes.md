@@ -116,6 +116,33 @@ the switch shorts the capacitor alone.
 ramp starting at 8 mV. The start resistor was doubled to 12 kohm, which starts the ramp at
 13.8 mV at tt.
 
+**Model overflowed below 400 mV plus 3 sigma at ff_hot.** Once the model ran at the trimmed
+slope, ff_hot trimmed to code 0001 with 0.77 % of slope still missing, and the ramp started at
+11.2 mV, so every load pattern overflowed above 405.05 mV against the 406 mV that 3 sigma of a
+2 mV offset needs (`signoff sim signoff/channel.toml model --corner ff_hot`; schematic ramp and
+bias, extracted comparator). The start resistor went from 12 to 17 kohm (l from 45 to 63 um),
+which moved the top to 408.74 mV there, with 406 mV at code 1016 and 44 mV at code 81. The
+slowest slope that the trim leaves with mismatch is not in this margin yet (review-S3 in
+signoff/pending).
+
+**Release transient grew with the start resistor.** At 17 kohm the reset switch's channel
+charge, which lands on the ramp and bottom plates together, drained through the start resistor
+with a time constant of about 5.5 ns, and one count after release the ramp lay 0.16 LSB below its
+best line at tt (0.17 LSB at ss_cold), over the 0.1 LSB curvature row (`signoff run
+signoff/channel.toml`, schematic). A dummy of the switch's size on the bottom plates, turned on by
+an inverter as the switch turns off, takes the charge back: 0.027 LSB at tt and 0.083 LSB at
+ff_hot (`signoff sim signoff/channel.toml ramp`, schematic).
+
+**Delay deck's ramp too short for a slow corner.** Once the delay deck took the model's slope,
+agree at ss_cold ran it at the untrimmed 21.84 mV/us, and its 17 us ramp stopped below 400 mV, so
+the 400 mV crossing was never found. The deck's ramp now rises to 430 mV and stays there until
+23.2 us, for any slope from 21.1 mV/us, and power-down and its current come 3 us later.
+
+**Ramp step read at six digits.** Passing the times and levels of the load-step measurement
+between plots as ngspice variables kept six digits, and the known-answer case of a 7.5 uV step
+read 7.533 uV (at tt the step moved from -7.142 to -7.165 uV once fixed). Values now pass between
+plots as vectors.
+
 ## Channel
 
 **Operating point failed at ss_cold.** With the logic's outputs unknown at time zero, the analog
@@ -142,6 +169,35 @@ minutes and gave the same codes as reltol=1e-4.
 **Operating point found only by ngspice's fallback.** With the supplies at zero, the 500 nA
 reference still flowed into the bias block at time zero, and the operating point at ss_cold needed
 the transient fallback. The bench's reference now rises with the supplies.
+
+**A start from idle converted a half-tracked input.** The channel deck's second conversion now
+starts from IDLE, with its input switched from 50 to 70 mV in the clock of START. With the logic
+that went from IDLE straight to HOLD, smp fell 1.3 clocks after START, the storage cell held
+60.8 mV instead of 70 mV, and the code step came out 23.2 LSB short at tt (schematic ramp and
+bias, extracted comparator and storage cell). A request from IDLE now tracks for N_SAMPLE clocks
+before HOLD.
+
+**Tracking too short for a full-scale step.** With the storage cell as an RC of its ss_cold
+time constant (0.21 us) in the logic testbench, 96 clocks of tracking left 0.574 LSB of a 50 to
+400 mV step started from IDLE, and 0.145 LSB of an 87 mV step, against 0.1 LSB. N_SAMPLE is now
+120 clocks (1.92 us), which settles a 350 mV step to 0.04 LSB in that model.
+
+**Old latch not caught at gate level.** The review read a race in the routed latch, where a cmp
+edge at the window's close could set done while bit 9 kept its cleared 0. The routed netlist of
+the old latch (bits enabled by arm and not done), run in Icarus with the flow's SDF and cmp swept
+in 1 ps steps over 1 ns either side of the close, gave no wrong code at either SDF corner (2001
+conversions a corner): the routing of that flow run orders the two paths the harmless way. The
+latch's bits are now enabled by done alone, which rules the race out whatever the routing, and
+the gate-level bench stays as a row at zero. No planted fault guards it, since the old latch
+does not fail there.
+
+**Solver tolerance of the channel deck.** The channel deck runs at reltol=1e-3 to fit CI's time.
+The tolerance target runs it once at reltol=1e-4 at tt, ss_cold and ff_hot
+(`make tolerance`, schematic ramp and bias, extracted comparator and storage cell), to compare
+with the sign-off run's codes at 1e-3. Both gave the same codes at every corner (89 and 140 at
+tt, 93 and 151 at ss_cold, 81 and 126 at ff_hot), and the held 70 mV level moved by at most
+0.7 uV (0.002 LSB). The three runs at 1e-4 took 20 minutes of wall time side by side on an 8-core
+machine.
 
 ## Layout
 
