@@ -62,7 +62,7 @@ xcap15 ramp bottom cap_cmim w=40.8u l=40.8u
 xcap16 ramp bottom cap_cmim w=40.8u l=40.8u
 
 * start level and reset
-xstart bottom vss vss rppd w=1u l=63u $ 17 kohm: a start near 16 mv at ff_hot keeps 400 mv + 3 sigma of offset below overflow at the trimmed slope
+xstart bottom vss vss rppd w=1u l=63u $ 17 kohm: a start near 17 mv at ff_hot keeps 400 mv + 3 sigma of offset below overflow at the trimmed slope
 xreset ramp rst bottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow, as its off leak bends the ramp at ff and 70 c, and still empties 40 pf in 0.1 us
 
 * The reset switch's channel charge lands on the ramp and bottom plates together

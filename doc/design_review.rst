@@ -34,7 +34,7 @@ now covers it.
      - The kit's off current at 70 C gives 10 to 90 pA for a minimum switch, which droops a
        0.45 pF hold node by 2 to 8 LSB over 16.4 us.
      - blocks
-     - Minimum-length switch, hold capacitor of at least 5 pF, 96 clocks of tracking.
+     - Minimum-length switch, hold capacitor of at least 5 pF, 96 clocks of tracking (120 since the start contract).
      - hold bench, droop with the input moved to either end, ff_hot
    * - DR4
      - Long NMOS mirror outputs and the stage-2 device stand off 1.32 V at Vgs = 0 in power-down,

@@ -22,7 +22,7 @@ specification's ranges that the sign-off corners leave out are in [Crossings](cr
 | cell | contents |
 |---|---|
 | rs_bias | NMOS diode on the 500 nA reference, cascoded 1:2 NMOS mirror into a PMOS diode (vbp) and a resistor drop to the cascode bias (vbpc), power-down switches, and a self-timed pull-down that helps vbp down at wake-up |
-| rs_ramp | cascoded PMOS base source and four binary trim branches, 16 cap_cmim units (40 pF), a 12 kohm rppd start resistor in the capacitor's bottom-plate return, and a 0.3/0.13 um NMOS reset switch |
+| rs_ramp | cascoded PMOS base source and four binary trim branches, 16 cap_cmim units (40 pF), a 17 kohm rppd start resistor in the capacitor's bottom-plate return, and a 0.3/0.13 um NMOS reset switch with a dummy of its size for its charge |
 | rs_hold | a 0.3/0.13 um NMOS switch and one 61 x 61 um cap_cmim (5.6 pF), top plate on the hold node |
 | rs_preamp | PMOS pair 9/0.4 um in weak inversion with its wells on VDDA, a 4.2/4 um PMOS tail from vbp (1.05 uA), a 6/8 um NMOS mirror load |
 | rs_stage2 | NMOS common-source stage (2/2 um) with a minimum-length cut-off switch and a PMOS load from vbp (0.25 uA), then three inverters |
@@ -126,7 +126,7 @@ is reported by the model as a transition noise of about 0.2 LSB rms.
 
 The analog supply draws about 3.1 uA while converting at tt (bias 1.0 uA, ramp 1.0 uA, preamp
 1.05 uA, stage 2 up to 0.3 uA once tripped). In power-down each block stays under 5 nA at every
-corner, and the channel with its three VDDA buffers draws 17 nA at ff_hot, where the
+corner, and the channel with its three VDDA buffers draws 18 nA at ff_hot, where the
 buffers take most of it.
 
 ## Layout
