@@ -15,7 +15,7 @@ set_output_delay $io_delay -clock clk [all_outputs]
 
 # Gray bits, arm and clear_n reach the latch within a quarter count, and the
 # done flag and the latched code reach clk within one period. The done flag
-# enters two synchroniser stages, and the code is read two clocks after the
+# enters two synchroniser stages, and the code is read three clocks after the
 # window closes, so neither crossing has a hold check.
 set_max_delay -ignore_clock_latency 4.0 -from [get_clocks clk] -to [get_clocks cmp]
 set_max_delay -ignore_clock_latency $clk_period -from [get_clocks cmp] -to [get_clocks clk]
