@@ -271,18 +271,13 @@ def model_figures(corner, parameters):
     for name, loads in LOAD_PATTERNS.items():
         pairs = sweep_pairs(run_model(corner.folder / f"sweep_{name}", parameters, loads))
         result = linearity(pairs)
+        span = coverage(pairs, name)
         results.append(result)
-        ranges.append(coverage(pairs, name))
-        first = next((i for i, (_, code) in enumerate(pairs) if code >= OVERFLOW), 0)
-        top = f"{pairs[first - 1][0] * 1e3:.3f} mV" if first else "unknown"
-        codes = []
-        for volts in (TOP_INPUT, BOTTOM_INPUT):
-            try:
-                codes.append(str(code_for(pairs, volts)))
-            except CharacterisationError:
-                codes.append("none")
+        ranges.append(span)
+        code_top = "none" if span.code_top is None else span.code_top
         print(f"# sweep {name}: inl {result.inl_lsb:.4f} dnl {result.dnl_lsb:.4f} "
-              f"missing {result.missing_codes} top {top} codes {codes[0]} and {codes[1]}")
+              f"missing {result.missing_codes} top {span.top_v * 1e3:.3f} mV "
+              f"codes {code_top} and {span.code_bottom}")
     return worst(results), worst_coverage(ranges)
 
 
