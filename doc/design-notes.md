@@ -234,3 +234,10 @@ shrinks the charge each load gives to the ramp. It was not kept as a planted fau
 **The stage-2 cut-off fault shows in the stage's own share.** Without its cut-off switch, stage 2
 leaks 11.6 nA at ff_hot against 1.5 nA, which leaves the channel's power-down current inside its
 50 nA limit. The fault is caught by the stage-2 share of 5 nA.
+
+**The reset-switch fault gave no figure.** Once the model stopped on a sweep short of 406 mV, the
+long, wide reset switch of the planted fault moved the map so far (top 401.1 mV at tt, 395.6 mV at
+ff_hot) that the model bench exited before printing INL, and sign-off counted no value rather
+than a failed row (`signoff run signoff/channel.toml`). The range is now its own row,
+model_range, and the model prints its figures whatever its range; the fault then gave an INL of
+2.23 LSB at tt (`signoff sim signoff/channel.toml model --corner tt` on the patched copy).
