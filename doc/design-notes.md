@@ -241,3 +241,8 @@ ff_hot) that the model bench exited before printing INL, and sign-off counted no
 than a failed row (`signoff run signoff/channel.toml`). The range is now its own row,
 model_range, and the model prints its figures whatever its range; the fault then gave an INL of
 2.23 LSB at tt (`signoff sim signoff/channel.toml model --corner tt` on the patched copy).
+
+**A comment edit broke a fault's patch.** Correcting the start level in the start resistor's
+comment changed a context line of the reset-switch fault's patch, which then failed to apply in a
+clean-clone CI run, so the fault counted as an error. The patch was made again from the current
+cell; every patch in tests/faults is now checked with `patch --dry-run` after a cell edit.
