@@ -245,4 +245,4 @@ model_range, and the model prints its figures whatever its range; the fault then
 **A comment edit broke a fault's patch.** Correcting the start level in the start resistor's
 comment changed a context line of the reset-switch fault's patch, which then failed to apply in a
 clean-clone CI run, so the fault counted as an error. The patch was made again from the current
-cell; every patch in tests/faults is now checked with `patch --dry-run` after a cell edit.
+cell, and every patch in tests/faults was then applied to the tree with `patch --dry-run`.
