@@ -5,7 +5,7 @@ RTL   = rtl/rs_control_pkg.sv rtl/rs_gray_counter.sv rtl/rs_channel_latch.sv rtl
 MODEL = model/rs_model.sv
 CHECK = tb/rs_check_pkg.sv
 
-.PHONY: all rtl model layout logic-bench flow-bench test crossings tolerance datasheet clean
+.PHONY: all rtl model layout logic-bench flow-bench test crossings trim-spread tolerance datasheet clean
 
 all: rtl model layout
 
@@ -61,9 +61,26 @@ test: build/rtl/rs_control_cosim.vvp build/model/rs_sweep.vvp build/test/rs_chec
 
 # longer runs, recorded in doc/ rather than run in CI
 crossings: all
+	@mkdir -p build/crossings
+	sed 's/^xreference vdda iref rs_bench_reference$$/xreference vdda iref rs_bench_reference_shunted/' \
+	  benches/rs_bench.spice > build/crossings/rs_bench_shunted.spice
+	sed 's#benches/rs_bench.spice#build/crossings/rs_bench_shunted.spice#' benches/channel.sp \
+	  > build/crossings/channel_shunted.sp
+	sed 's/^\(xreference[a-z]* vdda [a-z]* rs_bench_reference\)$$/\1_shunted/' benches/trim.sp \
+	  > build/crossings/trim_shunted.sp
+	test $$(grep -c rs_bench_reference_shunted build/crossings/rs_bench_shunted.spice) -eq 3
+	test $$(grep -c rs_bench_reference_shunted build/crossings/trim_shunted.sp) -eq 2
 	signoff sim sweeps/crossings.toml bias ramp hold delay noise powerdown -j 4 --out build/signoff/crossings \
 	  --corner ff_hot_low,ss_cold_high,ss_cold_bcs,ff_hot_wcs,tt_cold,tt_hot
+	signoff sim sweeps/crossings.toml trim_shunted channel_shunted -j 2 --out build/signoff/crossings-shunted \
+	  --corner tt
 	python3 doc/figures.py --crossings
+
+# the trim search on 30 mismatch samples at the ends of its range
+trim-spread: all
+	signoff sim sweeps/trim-spread.toml trim --samples 30 -j 6 --out build/signoff/trim-spread \
+	  --corner ss_cold,ff_hot
+	python3 doc/figures.py --trim-spread
 
 # the channel deck at reltol=1e-4 at the three corners, to compare its codes with sign-off's
 tolerance: all

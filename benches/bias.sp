@@ -6,9 +6,8 @@ vmeterbias vdda biassupply 0
 vmeterramp vdda rampsupply 0
 
 * reference
-iref 0 refout 500n
-rrefout refout 0 20meg
-rrefser refout iref 10k
+.include benches/rs_bench.spice
+xreference biassupply iref rs_bench_reference
 
 * power-down from 1 us to 8 us, through a kit buffer
 vpd pdsource 0 pulse(0 {vdd} 1u 0.5n 0.5n 7u 40u)

@@ -10,9 +10,8 @@ vst2 vst2 0 {vdd}
 vbias vbias 0 {vdd}
 
 * bias block on 500 nA, its power-down pulls vbp to vdda
-iref 0 irefin 500n
-rrefpar irefin 0 20meg
-rref irefin iref 10k
+.include benches/rs_bench.spice
+xreference vbias iref rs_bench_reference
 xbias vbias 0 iref pd vbp vbpc rs_bias
 cwire_vbp vbp 0 25f
 cwire_vbpc vbpc 0 10f

@@ -9,9 +9,8 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * bias block on 500 nA
-iref 0 irefin 500n
-rrefpar irefin 0 20meg
-rref irefin iref 10k
+.include benches/rs_bench.spice
+xreference vdda iref rs_bench_reference
 xbias vdda 0 iref pd vbp vbpc rs_bias
 cwire_vbp vbp 0 25f
 cwire_vbpc vbpc 0 10f

@@ -24,10 +24,13 @@ xcontrol vddd clk rst_n en start cmp pd smp rst ready valid ovf
 .save i(vdda) v(pd)
 
 .control
-tran 2n 6u 0 10n
+* XSPICE cuts trtol to 1 for the whole circuit unless told otherwise, which doubles the run.
+set xtrtol=7
+tran 2n 9u 0 10n
 
-* taken from the transient, since a failed operating point would hide a stuck node
-meas tran ipd avg i(vdda) from=4u to=6u
+* Taken from the transient, since a failed operating point would hide a stuck
+* node. The reference charges its 1 pF line to vdda until about 5 us.
+meas tran ipd avg i(vdda) from=7u to=9u
 let i_na = -ipd*1e9
 print i_na
 .endc

@@ -2,9 +2,8 @@ ramp slope, curvature and load step
 
 * supplies and reference
 vdda vdda 0 {vdd}
-iref 0 refout 500n
-rrefout refout 0 20meg
-rrefser refout iref 10k
+.include benches/rs_bench.spice
+xreference vdda iref rs_bench_reference
 
 * controls through kit buffers on vdda
 vpd pdsource 0 0
@@ -38,9 +37,7 @@ xchannelstage vdda 0 vbp pd preout0 cmp0 rs_stage2
 * The load comparators take their own bias, as the other channels would. On the
 * ramp's vbp their stage-2 edges kick vbp and the ramp current far harder than
 * their inputs kick the ramp.
-irefload 0 refoutload 500n
-rrefoutload refoutload 0 20meg
-rrefserload refoutload irefload 10k
+xreferenceload vdda irefload rs_bench_reference
 xbiasload vdda 0 irefload pd vbpload vbpcload rs_bias
 
 * 15 load comparators, held at vload

@@ -15,17 +15,38 @@ xrstdrv rst rstl vddd 0 sg13g2_buf_1
 .model logic_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1p fall_delay=1p
 .model logic_out dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
 
-* bench sources: count clock from 50 ohm, reference, reset, enable and start through 1 k; the
-* reference rises with the supplies
+* reference: 500 nA into the pin from a cascoded pmos mirror returned to vdda, so
+* a channel in power-down draws only what its pin leaks; the master currents run
+* on a bench supply of their own, which no figure counts. Its devices take no
+* mismatch draw (mm_ok=0), since it stands for the chip's reference, which every
+* channel shares and the trim takes out.
+.subckt rs_bench_reference vdda iref
+vmaster master 0 {vdd}
+imain main 0 dc 500n
+icascode cascode 0 dc 500n
+xmain mainmid main master master sg13_lv_pmos w=4u l=16u ng=1 mm_ok=0 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ moderate inversion, 0.34 v across it at ss and 1.08 v
+xmaincas main cascode mainmid master sg13_lv_pmos w=8u l=1u ng=1 mm_ok=0 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcasbias cascode cascode master master sg13_lv_pmos w=1u l=16u ng=1 mm_ok=0 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low-voltage cascode bias
+xout outmid main vdda vdda sg13_lv_pmos w=4u l=16u ng=1 mm_ok=0 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xoutcas iref cascode outmid vdda sg13_lv_pmos w=8u l=1u ng=1 mm_ok=0 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2.3 gohm at ss and 1.08 v, 15 gohm at tt
+cpin iref 0 1p
+.ends rs_bench_reference
+
+* the same reference behind a 20 mohm shunt, for the crossing of a lossy source
+.subckt rs_bench_reference_shunted vdda iref
+xsource vdda iref rs_bench_reference
+rshunt iref 0 20meg
+.ends rs_bench_reference_shunted
+
+* bench sources: count clock from 50 ohm, the reference, and reset, enable and start through
+* 1 k; the reference rises with the supplies
 * start rises with en and falls at tdrop, then a pulse of two clocks from tagain; the defaults
 * leave it high, for back-to-back conversions
 .subckt rs_bench_sources vdda vddd clk iref rst_n en start ten=0.5u tdrop=10 tagain=20
 vclk clksrc 0 pulse(0 {vddd} 8n 0.5n 0.5n 7.5n 16n)
 rclk clksrc clkin 50
 xclkbuf clk clkin vddd 0 sg13g2_buf_1
-iref 0 irefsrc pwl(0 0 50n 500n)
-rrefpar irefsrc 0 20meg
-rref irefsrc iref 10k
+xreference vdda iref rs_bench_reference
 vrstn rstnsrc 0 pwl(0 0 0.2u 0 0.2005u {vddd})
 rrstn rstnsrc rst_n 1k
 ven ensrc 0 pwl(0 0 {ten} 0 {ten+0.5n} {vddd})
@@ -58,9 +79,7 @@ cwire_cmp cmpa 0 3f
 * fifteen load channels on their own supply and bias
 .subckt rs_bench_loads vloads ramp l1=50m l2=75m l3=100m l4=125m l5=150m l6=175m l7=200m
 + l8=225m l9=250m l10=275m l11=300m l12=325m l13=350m l14=375m l15=400m
-iloadref 0 loadrefsrc pwl(0 0 50n 500n)
-rloadrefpar loadrefsrc 0 20meg
-rloadref loadrefsrc loadref 10k
+xloadreference vloads loadref rs_bench_reference
 vloadpd loadpdsrc 0 0
 rloadpd loadpdsrc loadpd 1k
 xloadbias vloads 0 loadref loadpd loadvbp loadvbpc rs_bias

@@ -2,9 +2,8 @@ ramp slope trim search
 
 * supplies and reference
 vdda vdda 0 {vdd}
-iref 0 refout 500n
-rrefout refout 0 20meg
-rrefser refout iref 10k
+.include benches/rs_bench.spice
+xreference vdda iref rs_bench_reference
 
 * controls through kit buffers on vdda
 vpd pdsource 0 0
@@ -36,9 +35,7 @@ xchannel vdda 0 vbp ramp hold0 preout0 rs_preamp
 xchannelstage vdda 0 vbp pd preout0 cmp0 rs_stage2
 
 * 15 load comparators on their own bias, held above full scale
-irefload 0 refoutload 500n
-rrefoutload refoutload 0 20meg
-rrefserload refoutload irefload 10k
+xreferenceload vdda irefload rs_bench_reference
 xbiasload vdda 0 irefload pd vbpload vbpcload rs_bias
 vload loadlevel 0 0.6
 rload1 loadlevel hold1 10k
@@ -98,6 +95,7 @@ set bestvalue = 1
 set bestcode = 0
 set firstslope = 0
 set lastslope = 0
+set slope1000 = 0
 
 * short ramps, 3 us from the second count, for all 16 codes
 set code = 0
@@ -133,6 +131,9 @@ while $code lt 16
   if $code eq 0
     set firstslope = $&slope
   end
+  if $code eq 8
+    set slope1000 = $&slope
+  end
   if $code eq 15
     set lastslope = $&slope
   end
@@ -144,51 +145,42 @@ while $code lt 16
   set code = $&c
 end
 
-* full counting window at code 1000 and at the chosen code
-set code = 8
-set full1000 = 0
-set fullbest = 0
-set pass = 0
-while $pass lt 2
-  if $pass eq 1
-    set code = $bestcode
-  end
-  let c = $code
-  let l0 = (c - 2*floor(c/2))*$supplyvalue
-  let l1 = (floor(c/2) - 2*floor(c/4))*$supplyvalue
-  let l2 = (floor(c/4) - 2*floor(c/8))*$supplyvalue
-  let l3 = floor(c/8)*$supplyvalue
-  alterparam level0 = $&l0
-  alterparam level1 = $&l1
-  alterparam level2 = $&l2
-  alterparam level3 = $&l3
-  reset
-  tran 4n 17.2u
-  let half = $supplyvalue/2
-  meas tran start when v(rst)=$&half fall=1
-  let to = start + 16.384u
-  set startvalue = $&start
-  set tovalue = $&to
-  linearize v(ramp)
-  let inside = (time ge $startvalue) and (time le $tovalue)
-  let count = mean(inside)*length(inside)
-  let mt = mean(inside*time)*length(time)/count
-  let q = inside*(time - mt)
-  let slope = mean(q*v(ramp))/mean(q*q)
-  if $pass eq 0
-    set full1000 = $&slope
-  else
-    set fullbest = $&slope
-  end
-  let p = $pass + 1
-  set pass = $&p
-end
+* full counting window at the chosen code
+set code = $bestcode
+let c = $code
+let l0 = (c - 2*floor(c/2))*$supplyvalue
+let l1 = (floor(c/2) - 2*floor(c/4))*$supplyvalue
+let l2 = (floor(c/4) - 2*floor(c/8))*$supplyvalue
+let l3 = floor(c/8)*$supplyvalue
+alterparam level0 = $&l0
+alterparam level1 = $&l1
+alterparam level2 = $&l2
+alterparam level3 = $&l3
+reset
+tran 4n 17.2u
+let half = $supplyvalue/2
+meas tran start when v(rst)=$&half fall=1
+let to = start + 16.384u
+set startvalue = $&start
+set tovalue = $&to
+linearize v(ramp)
+let inside = (time ge $startvalue) and (time le $tovalue)
+let count = mean(inside)*length(inside)
+let mt = mean(inside*time)*length(time)/count
+let q = inside*(time - mt)
+let slope = mean(q*v(ramp))/mean(q*q)
+set fullbest = $&slope
 
 let trim_code = $bestcode
 let gain_err_pct = 100*($fullbest/$nominal - 1)
-let gain_err_1000_pct = 100*($full1000/$nominal - 1)
-let slope_1000_mv_us = 1e-3*$full1000
-let trim_step_pct = 100*($lastslope - $firstslope)/(15*$full1000)
+let gain_err_1000_pct = 100*($slope1000/$nominal - 1)
+let slope_1000_mv_us = 1e-3*$slope1000
+let trim_step_pct = 100*($lastslope - $firstslope)/(15*$slope1000)
+
+* range left past the nominal slope at either end code
+let trim_range_up_pct = 100*($lastslope/$nominal - 1)
+let trim_range_down_pct = 100*(1 - $firstslope/$nominal)
 print trim_code gain_err_pct gain_err_1000_pct slope_1000_mv_us trim_step_pct
+print trim_range_up_pct trim_range_down_pct
 .endc
 .end

@@ -3,7 +3,10 @@ wake: enable to the first conversion start, with the trip point and the ramp aga
 .include benches/rs_bench.spice
 .options method=gear reltol=1e-4
 .param lsb=390.625u
-.param ten=0.5u
+* Enable comes once the reference has charged its 1 pF line to vdda through the
+* open path, which takes about 5 us from the supplies at ff_hot, so the channel
+* wakes from a settled power-down.
+.param ten=5.5u
 .csparam lsb={lsb}
 .csparam vlogic={vddd}
 .csparam ten={ten}
@@ -32,7 +35,9 @@ xcontrol vddd clk rst_n en start cmp pd smp rst ready valid ovf
 .save v(rst) v(cmp) v(ramp) v(xchannel.vhold)
 
 .control
-tran 1n 15u 0 4n
+* XSPICE cuts trtol to 1 for the whole circuit unless told otherwise, which doubles the run.
+set xtrtol=7
+tran 1n 20u 0 4n
 let half = vlogic/2
 
 * first conversion start

@@ -4,12 +4,23 @@
 xpdp pdb pd vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ l=0.5u cuts its off current in power-down
 xpdn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
 
-* reference diode and cascoded nmos mirror, 1:2
-xcasin iref iref gate vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ weak inversion, sets the mirror drains equal
-xdiode gate gate vss vss sg13_lv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 50 um2 for matching
-xmira drain gate vss vss sg13_lv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ repeated, not m=2, for two mismatch draws
-xmirb drain gate vss vss sg13_lv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as xmira
-xcasout cut iref drain vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=0.76u $ twice xcasin at the same density
+* reference path, opened in power-down so the reference is never sunk
+* The first pmos is a common-gate stage with its gate at vss, so the pin stands
+* a gate-source voltage above vss and the reference line's charge, which reaches
+* vdda in power-down, settles through it apart from the mirror's gates.
+xopen openmid pd iref vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=1.36p ps=5.52u pd=8.68u
+xopen2 refin pd openmid vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long and in series, so the stack cuts the leak with vdda across
+xrefdown refin pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
+
+* reference diode and cascoded nmos mirror, 1:2, with every gate on refin
+* The cascodes are 40 times denser in w/l than the mirror devices, so refin is
+* one gate-source voltage above vss (about 0.3 v at ss and 1.08 v), which leaves
+* room for the common-gate stage above it under the reference's compliance.
+xcasin refin refin dmid vss sg13_lv_nmos w=20u l=1u ng=4 as=3.8p ad=3.4p ps=27.8u pd=21.36u $ leaves about 0.1 v across xdiode
+xdiode dmid refin vss vss sg13_lv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 50 um2 for matching
+xmira drain refin vss vss sg13_lv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ repeated, not m=2, for two mismatch draws
+xmirb drain refin vss vss sg13_lv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as xmira
+xcasout cut refin drain vss sg13_lv_nmos w=40u l=1u ng=8 as=7.6p ad=6.8p ps=55.6u pd=42.72u $ twice xcasin at the same density
 xcut vbpc pdb cut vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ minimum l, opens the branch in power-down
 
 * pmos diode with its own cascode, vbpc a resistor drop below vbp
@@ -17,19 +28,17 @@ xdrop vbp vbpc vss rhigh w=0.5u l=27u $ about 80 mv at 1 ua, keeps the nmos mirr
 xcasp vbp vbpc middle vdda sg13_lv_pmos w=58u l=1u ng=58 as=11.32p ad=11.02p ps=26.64u pd=22.04u $ same density as the ramp cascodes
 xdiodep middle vbp vdda vdda sg13_lv_pmos w=7.07u l=8.33u ng=7 as=1.495p ad=1.495p ps=4.98u pd=4.98u $ 1u fingers as in the ramp, 250 na/um for l=4u at tt
 
-* power-down pull-ups and dumps
+* power-down pull-ups and pull-downs
 xupp vbp pdb vdda vdda sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, little leak into vbp when on
 xupc vbpc pdb vdda vdda sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xupp
-xdump iref pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ takes the reference in power-down
-xgate gate pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
 
 * At wake-up vbp is pulled down while a pmos at vbp carries less than a small
 * copy of the mirror current, and the diode settles the rest. The copy is under
 * half the pmos current at the final vbp, so the pull-down stops about 80 mv
 * above it and stays off in normal operation.
 xsensep sense vbp vdda vdda sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 75 na at the final vbp
-xsensen senselow gate vss vss sg13_lv_nmos w=0.34u l=10u ng=1 as=0.1156p ad=0.1156p ps=1.36u pd=1.36u $ about 33 na, under half of xsensep
-xsensec sense iref senselow vss sg13_lv_nmos w=0.68u l=1u ng=1 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u $ cascode as xcasout, so the copy holds at ff and 70 c
+xsensen senselow refin vss vss sg13_lv_nmos w=0.34u l=10u ng=1 as=0.1156p ad=0.1156p ps=1.36u pd=1.36u $ about 33 na, under half of xsensep
+xsensec sense refin senselow vss sg13_lv_nmos w=1.36u l=1u ng=1 as=0.4624p ad=0.4624p ps=3.4u pd=3.4u $ at xcasout's density, so the copy holds at ff and 70 c
 xsensed sense pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ starts the pull-down at the pd edge
 xnorp1 series pd vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ l=0.5u for its off current in power-down
 xnorp2 kick sense series vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xnorp1
@@ -39,6 +48,7 @@ xkick vbp kick stack vss sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1
 xkickcut stack kick vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum l in series with the long device
 
 * wire loads, estimates
-cwire_gate gate vss 3f $ estimate, mirror gate line
+cwire_dmid dmid vss 1f $ estimate
+cwire_refin refin vss 6f $ estimate, mirror and cascode gate line
 cwire_vbpc_int vbpc vss 3f $ estimate, cascode bias strap
 .ends rs_bias

@@ -63,8 +63,9 @@ now covers it.
      - blocks
      - The code map is placed about 20 LSB low by starting the ramp near +8 mV, and the model is
        swept by code.
-     - channel codes at 50 and 70 mV; the model bench prints the codes of 400 mV + 3 sigma
-       and 50 mV - 3 sigma at the trimmed slope. No row holds them yet (review-S3).
+     - channel codes at 50 and 70 mV; rows code_map_top and code_map_bottom of the model
+       bench, which convert 400 mV + 3 sigma at the slowest slope that the trim leaves and
+       50 mV - 3 sigma at the fastest
    * - DR8
      - A plain NMOS mirror moves the ramp current by 5.6 % from tt to ff_hot, so the 50 to 70 mV
        step misses the 8 LSB row with the capacitor at bcs.
@@ -75,10 +76,10 @@ now covers it.
      - Sixteen trim codes over +-12 % have no code at 0 %, and a mirror sigma of 2.6 % leaves
        parts that no code trims.
      - margin
-     - Code 1000 is nominal, step 1.75 % (-14 to +12.25 %), mirror devices of at least 50 um2.
-     - trim bench, gain error after trim at each corner. The case is still open: the
-       search picks an end code at ss_cold and ff_hot, so mismatch is not covered
-       (review-R3, review-C2).
+     - Code 1000 is nominal, mirror devices of at least 50 um2. The step became 2.23 %
+       (-17.8 to +15.6 %) with the true reference (R3, C2).
+     - trim bench at each corner (rows trimmed_gain, trim_range_up and trim_range_down),
+       and the 30-seed trim run of `make trim-spread`
    * - DR10
      - Wake settling was stated on vbp, where one LSB of ramp current is only 30 to 35 uV.
      - margin
@@ -144,21 +145,23 @@ with its key on the list of open items (signoff/pending).
      - blocks
      - Trim range centred with 3 sigma of ramp mismatch to spare, code map placed lower, a
        30-seed trim run at ss_cold and ff_hot.
-     - not built yet (review-R3); the model bench prints the codes of 400 mV + 3 sigma and
-       50 mV - 3 sigma
+     - trim bench (rows trim_range_up and trim_range_down), the 30-seed trim run, and the
+       model's code map (rows code_map_top and code_map_bottom)
    * - R4
      - Every bench shunted the 500 nA reference with 20 Mohm, which took 16 to 29 nA, so the
        design was centred on 477 nA at the pin.
      - blocks
      - A cascoded reference source of at least 1 Gohm in every bench, and the ramp recentred.
-     - not built yet (review-R4)
+     - every bench; the 20 Mohm source is a crossing at tt (`make crossings`)
    * - R5
      - rs_bias sinks the whole reference in power-down, and the bench's source returns to
        ground, so the power-down current misses it (560 nA with the source on VDDA).
      - blocks
      - The reference path opened in power-down with its pin held inside the rails, and the
        benches' reference drawn from VDDA.
-     - not built yet (review-R5)
+     - powerdown and bias benches, whose supply now carries the reference. Opening the path
+       slowed the wake-up, since the reference line stands at VDDA in power-down (design
+       notes, bias and ramp; row bias_wake on the list of open items)
    * - R6
      - pd, smp and rst reach buffers on VDDA at VDDD levels, so at ff_hot with VDDD at 1.08 V
        and VDDA at 1.32 V the channel draws 771 nA in power-down.
@@ -169,7 +172,7 @@ with its key on the list of open items (signoff/pending).
      - After 96 clocks a 50 to 400 mV step at ss_cold leaves 0.18 LSB on the storage cell.
      - margin
      - A tracking row at ss_cold for both step directions, within 0.1 LSB.
-     - not built yet (review-R7)
+     - hold bench at every corner (row hold_tracking)
    * - R8
      - The channel's own stage-2 load hangs on the ramp source's vbp, and its trip steps the
        ramp by 56 uV at tt, which sixteen channels would make 2.2 LSB.
@@ -268,7 +271,9 @@ arithmetic only; nothing was simulated.
      - margin
      - A step near 2.05 % that puts the nominal corners within 0.9 % of a code, the 3 sigma
        residual reported, and the code map placed for it.
-     - not built yet (review-C2)
+     - trim bench and the 30-seed trim run. With the reference's common-gate stage the
+       ramp current falls 1.6 % more at ss_cold than at tt, and the step that met both aims
+       came out at 2.23 %
    * - C3
      - A START during SAMPLE switched VIN under the conversion being tracked, so that
        conversion took a half-settled input with no flag.
@@ -310,8 +315,8 @@ for them.
      - blocks
      - The resistor returns the capacitor's bottom plates to vss and the reset switch shorts
        the capacitor alone (in the first channel, see the design notes).
-     - circuit fixed; the ramp's start after a full-scale conversion, an overflow and a long
-       reset is not benched yet (review-S1)
+     - ramp_memory bench at every corner (row ramp_memory): the three start levels lie
+       within 0.1 LSB
    * - S2
      - A model run at trim 1000 at ss_cold ends its sweep near 368 mV, so a comparator whose
        delay grows above 370 mV passes INL, DNL and missing codes.
@@ -324,9 +329,9 @@ for them.
        slowest trimmed slope out of overflow.
      - blocks
      - The map placed lower, checked at every corner with the model.
-     - partly: the start resistor was raised to 17 kohm, and at each corner's trimmed slope
-       the model converts 406 mV at code 1016 or lower (row model_range); the slowest slope
-       that the trim leaves with mismatch is not included yet (review-S3)
+     - the start resistor was raised to 20 kohm, and the model converts 406 mV at the
+       slowest trimmed slope and 44 mV at the fastest at every corner (rows code_map_top and
+       code_map_bottom)
    * - S4
      - START did not define when VIN is sampled, or what a request made while busy does.
      - blocks

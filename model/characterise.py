@@ -3,7 +3,8 @@
 
 `characterise.py model` runs the trim search and the block decks at the code it finds, and prints
 INL, DNL and missing codes of the model, worst over four load patterns, with the codes at the
-ends of the input range widened by 3 sigma of offset. `characterise.py agree` runs the block decks
+ends of the input range widened by 3 sigma of offset, the top at the slowest slope that the trim
+leaves and the bottom at the fastest. `characterise.py agree` runs the block decks
 at trim 1000, the channel deck's code, and prints how far the model's codes lie from the
 transistors' for the same held inputs.
 """
@@ -33,6 +34,13 @@ CHANNEL_TRIM = 8
 OFFSET_SIGMA = 2e-3
 TOP_INPUT = 400e-3 + 3 * OFFSET_SIGMA
 BOTTOM_INPUT = 50e-3 - 3 * OFFSET_SIGMA
+
+# A trimmed part lies within half a trim step (1.115 %) of the nominal slope
+# wherever its code falls inside the range; the margin above that covers unequal
+# steps, and the 30-seed trim run at ss_cold and ff_hot stays inside it. The code
+# map is judged at both ends of it.
+NOMINAL_SLOPE = LSB / COUNT_PERIOD
+TRIM_RESIDUAL = 0.0125
 SWEEP = ROOT / "build" / "model" / "rs_sweep.vvp"
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -281,6 +289,38 @@ def model_figures(corner, parameters):
     return worst(results), worst_coverage(ranges)
 
 
+@dataclass
+class CodeMap:
+    code_top: Optional[int]
+    code_bottom: int
+    above_start: int
+
+
+def with_slope(parameters, slope):
+    """The parameter set with the ramp's slope replaced and its curvature kept in LSB."""
+    changed = dict(parameters)
+    changed["slope"] = slope
+    changed["curvature"] = parameters["curvature"] * (slope / parameters["slope"]) ** 2
+    return changed
+
+
+def code_map(corner, parameters, residual=TRIM_RESIDUAL):
+    """Code of TOP_INPUT at the slowest slope that the trim leaves and of BOTTOM_INPUT at the
+    fastest, worst over the load patterns, and how far the latter lies above the code of an
+    input at the ramp's start (the first converted step)."""
+    slow = with_slope(parameters, NOMINAL_SLOPE * (1 - residual))
+    fast = with_slope(parameters, NOMINAL_SLOPE * (1 + residual))
+    tops, bottoms, margins = [], [], []
+    for name, loads in LOAD_PATTERNS.items():
+        pairs = sweep_pairs(run_model(corner.folder / f"slow_{name}", slow, loads))
+        tops.append(coverage(pairs, f"slow_{name}").code_top)
+        pairs = sweep_pairs(run_model(corner.folder / f"fast_{name}", fast, loads))
+        bottom = coverage(pairs, f"fast_{name}").code_bottom
+        bottoms.append(bottom)
+        margins.append(bottom - pairs[0][1])
+    return CodeMap(None if None in tops else max(tops), min(bottoms), min(margins))
+
+
 def code_error(model_codes, channel_codes):
     """Largest distance between the model's codes and the channel's, input by input."""
     if not model_codes or len(model_codes) != len(channel_codes):
@@ -323,13 +363,15 @@ def main():
             print(f"missing_codes = {result.missing_codes}")
             print(f"noise_lsb = {parameters['noise_v'] / LSB:.4f}")
             print(f"model_lsb_uv = {result.lsb_v * 1e6:.3f}")
-            if span.code_top is None:
-                print(f"# a sweep overflows below {TOP_INPUT * 1e3:.0f} mV (400 mV + 3 sigma "
-                      f"of offset), so code_400_plus_3sigma is not given")
-            else:
-                print(f"code_400_plus_3sigma = {span.code_top}")
-            print(f"code_50_minus_3sigma = {span.code_bottom}")
             print(f"sweep_top_mv = {span.top_v * 1e3:.3f}")
+            codes = code_map(corner, parameters)
+            if codes.code_top is None:
+                print(f"# a sweep at the slowest trimmed slope overflows below "
+                      f"{TOP_INPUT * 1e3:.0f} mV, so code_400_plus_3sigma is not given")
+            else:
+                print(f"code_400_plus_3sigma = {codes.code_top}")
+            print(f"code_50_minus_3sigma = {codes.code_bottom}")
+            print(f"codes_above_start = {codes.above_start}")
         else:
             channel = corner.run("channel", minutes=40)
             code_lo, code_hi, v_lo, v_hi = require(

@@ -1,6 +1,8 @@
 import os
 import sys
+import tempfile
 import unittest
+import unittest.mock
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
@@ -235,6 +237,54 @@ class CoverageTest(unittest.TestCase):
             self.assertEqual((result.top_v, result.code_top, result.code_bottom), (0.401, None, 80))
         with self.assertRaises(CharacterisationError):
             characterise.worst_coverage([])
+
+
+class FakeCorner:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+
+
+def ideal_parameters(v0=20e-3, step_v=0.0):
+    parameters = characterise.model_parameters(*block_figures([0.0] * 5))
+    parameters.update(v0=v0, step_v=step_v, vos=0.0)
+    return parameters
+
+
+class CodeMapTest(unittest.TestCase):
+    def test_slope_is_replaced_and_curvature_kept_in_lsb(self):
+        parameters = ideal_parameters()
+        parameters["curvature"] = -4e5
+        changed = characterise.with_slope(parameters, parameters["slope"] * 1.1)
+        self.assertAlmostEqual(changed["slope"], parameters["slope"] * 1.1)
+        self.assertAlmostEqual(changed["curvature"], -4e5 * 1.21)
+        self.assertEqual(parameters["curvature"], -4e5)
+
+    def test_known_codes_at_the_slow_and_fast_slopes(self):
+        # 406 mV at a ramp 1.25 % slow from 20 mV, 44 mV at one 1.25 % fast
+        with tempfile.TemporaryDirectory() as folder:
+            codes = characterise.code_map(FakeCorner(folder), ideal_parameters())
+        self.assertEqual(codes.code_top, int(0.386 / LSB_V / 0.9875))
+        self.assertEqual(codes.code_bottom, int(0.024 / LSB_V / 1.0125))
+        self.assertEqual(codes.above_start, codes.code_bottom)
+
+    def test_top_overflow_gives_no_code(self):
+        with tempfile.TemporaryDirectory() as folder:
+            codes = characterise.code_map(FakeCorner(folder), ideal_parameters(v0=8e-3))
+        self.assertIsNone(codes.code_top)
+
+    def test_worst_pattern_in_either_order(self):
+        # fifteen loads below 44 mV step the ramp up by 1.5 mV and lower both codes
+        patterns = {"low": [30e-3] * 15, "high": [450e-3] * 15}
+        found = []
+        for order in (("low", "high"), ("high", "low")):
+            with unittest.mock.patch.dict(characterise.LOAD_PATTERNS,
+                                          {name: patterns[name] for name in order}, clear=True):
+                with tempfile.TemporaryDirectory() as folder:
+                    found.append(characterise.code_map(FakeCorner(folder),
+                                                       ideal_parameters(step_v=100e-6)))
+        for codes in found:
+            self.assertEqual(codes.code_top, int(0.386 / LSB_V / 0.9875))
+            self.assertEqual(codes.code_bottom, int(0.0225 / LSB_V / 1.0125))
 
 
 if __name__ == "__main__":

@@ -95,6 +95,55 @@ class RampStepTest(MeasureCase):
         self.assertFails(case("ramp_step", [("set cmp_threshold = 0.6\n", "")]), "ramp_step_uv")
 
 
+class RampMemoryTest(MeasureCase):
+    def start_levels(self, starts):
+        # starts in mV after the long reset, the overflow and the full-scale ramp
+        old = ".param start1=18.00m start2=18.03m start3=17.99m"
+        new = ".param start1={}m start2={}m start3={}m".format(*starts)
+        return case("ramp_memory", [(old, new)])
+
+    def assertStarts(self, figures, log, starts):
+        for name, value in zip(("start_long_mv", "start_overflow_mv", "start_fullscale_mv"), starts):
+            with self.subTest(name=name):
+                self.assertAlmostEqual(figures.get(name), value, delta=1e-5, msg=log)
+        spread = (max(starts) - min(starts)) * 1e-3 / LSB
+        self.assertAlmostEqual(figures.get("ramp_memory_lsb"), spread, delta=1e-4, msg=log)
+
+    def test_known_starts(self):
+        # the third ramp's 1 mV dip at its release lies before the fitted span
+        figures, log = run(case("ramp_memory"))
+        self.assertStarts(figures, log, (18.00, 18.03, 17.99))
+        self.assertAlmostEqual(figures.get("ramp_memory_lsb"), 0.1024, delta=1e-4)
+
+    def test_rising_starts(self):
+        starts = (17.95, 18.00, 18.02)
+        figures, log = run(self.start_levels(starts))
+        self.assertStarts(figures, log, starts)
+
+    def test_falling_starts(self):
+        starts = (18.02, 18.00, 17.95)
+        figures, log = run(self.start_levels(starts))
+        self.assertStarts(figures, log, starts)
+
+    def test_two_releases_fail(self):
+        deck = case("ramp_memory", [("+ 35.1995u 0 35.2005u 1.2 37.1995u 1.2 37.2005u 0)",
+                                     "+ 35.1995u 0 35.2005u 1.2)")])
+        self.assertFails(deck, "ramp_memory_lsb", r"ramp_memory: rst is not released three times")
+
+    def test_run_short_of_the_last_span_fails(self):
+        self.assertFails(case("ramp_memory", [("tran 4n 39u 0 4n", "tran 4n 38.5u 0 4n")]),
+                         "ramp_memory_lsb", r"ramp_memory: the run ends before")
+
+    def test_reset_inside_a_span_fails(self):
+        deck = case("ramp_memory", [("37.1995u 1.2 37.2005u 0)",
+                                     "37.1995u 1.2 37.2005u 0 38.1995u 0 38.2005u 1.2)")])
+        self.assertFails(deck, "ramp_memory_lsb", r"ramp_memory: rst is high inside")
+
+    def test_missing_rst_fails(self):
+        deck = case("ramp_memory", [("vrst rst 0", "vrst other 0"), ("rrst rst 0", "rrst other 0")])
+        self.assertFails(deck, "ramp_memory_lsb")
+
+
 LEVELS = (50, 100, 200, 300, 400)
 PEDESTALS = (30, -12, 45, 20, -8)
 KICKS = (-10, -20, -40, -60, -80)
@@ -222,10 +271,37 @@ class SupplyCurrentTest(MeasureCase):
         self.assertFails(deck, "i_stage2_ua")
 
 
+class HoldTrackTest(MeasureCase):
+    def test_known_errors(self):
+        figures, log = run(case("hold_track"))
+        self.assertAlmostEqual(figures.get("track_rise_lsb"), -20e-6 / LSB, delta=1e-4, msg=log)
+        self.assertAlmostEqual(figures.get("track_fall_lsb"), 8e-6 / LSB, delta=1e-4)
+        self.assertAlmostEqual(figures.get("track_err_lsb"), 20e-6 / LSB, delta=1e-4)
+
+    def test_larger_error_on_the_step_down(self):
+        deck = case("hold_track", [("rise_err=-20u fall_err=8u", "rise_err=5u fall_err=-30u")])
+        figures, log = run(deck)
+        self.assertAlmostEqual(figures.get("track_rise_lsb"), 5e-6 / LSB, delta=1e-4, msg=log)
+        self.assertAlmostEqual(figures.get("track_fall_lsb"), -30e-6 / LSB, delta=1e-4)
+        self.assertAlmostEqual(figures.get("track_err_lsb"), 30e-6 / LSB, delta=1e-4)
+
+    def test_missing_fourth_hold_fails(self):
+        self.assertFails(case("hold_track", [(" 9u 1.2 9.0005u 0)", ")")]), "track_err_lsb",
+                         r"hold_track: an smp fall")
+
+    def test_missing_read_delay_fails(self):
+        self.assertFails(case("hold_track", [("set read_after = 100n\n", "")]), "track_err_lsb")
+
+    def test_missing_hold_node_fails(self):
+        deck = case("hold_track", [("vhold vhold 0", "vhold other 0"), ("rhold vhold 0", "rhold other 0")])
+        self.assertFails(deck, "track_err_lsb")
+
+
 class DeckTest(unittest.TestCase):
     def test_decks_include_their_scripts_after_the_simulation(self):
         for deck, scripts in (("ramp", ["ramp_step", "ramp_fit"]),
-                              ("delay", ["delay_levels", "q_ramp", "output_edges", "supply_current"]), ("offset", ["offset"])):
+                              ("delay", ["delay_levels", "q_ramp", "output_edges", "supply_current"]), ("offset", ["offset"]),
+                              ("hold", ["hold_track"]), ("ramp_memory", ["ramp_memory"])):
             lines = (ROOT / "benches" / f"{deck}.sp").read_text().splitlines()
             tail = lines[lines.index(".endc") + 1:]
             wanted = [f".include benches/measure/{name}.ngspice" for name in scripts] + [".end"]

@@ -1,0 +1,140 @@
+ramp start level after a long reset, an overflow and a full-scale conversion
+
+* supplies and reference
+vdda vdda 0 {vdd}
+.include benches/rs_bench.spice
+xreference vdda iref rs_bench_reference
+
+* controls through kit buffers on vdda
+vpd pdsource 0 0
+rpd pdsource pdin 1k
+xpdbuf pd pdin vdda 0 sg13g2_buf_1
+rrst rstsource rstin 1k
+xrstbuf rst rstin vdda 0 sg13g2_buf_1
+
+* rst sequence
+* The channel holds rst high for exactly 125 clocks between conversions (2 in
+* CLOSE, 1 in DONE, N_SAMPLE = 120 in SAMPLE and 2 in HOLD, rtl/rs_control.sv),
+* so the shortest reset is 2 us. The first ramp starts from the operating point
+* with rst high, which stands for a reset of any length, and runs to its overflow.
+.param release=1u window=16.384u shortest=2u latency=0.2u
+.param second={release + window + shortest}
+.param fullscale={second + window}
+vrst rstsource 0 pwl(0 {vdd} {release} {vdd} {release + 0.5n} 0
++ {release + window} 0 {release + window + 0.5n} {vdd}
++ {second} {vdd} {second + 0.5n} 0
++ {fullscale} 0 {fullscale + 0.5n} {vdd}
++ {fullscale + shortest} {vdd} {fullscale + shortest + 0.5n} 0)
+.csparam release={release}
+.csparam window={window}
+.csparam shortest={shortest}
+.csparam latency={latency}
+.csparam second={second}
+
+* trim pins at the top code, so the second ramp passes 400 mV inside the window
+* at every corner, ss_cold's slow capacitor included
+.param trim_code=15
+vtrim0 trimsource0 0 {vdd*(trim_code - 2*floor(trim_code/2))}
+vtrim1 trimsource1 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
+vtrim2 trimsource2 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
+vtrim3 trimsource3 0 {vdd*floor(trim_code/8)}
+rtrim0 trimsource0 trim0 10k
+rtrim1 trimsource1 trim1 10k
+rtrim2 trimsource2 trim2 10k
+rtrim3 trimsource3 trim3 10k
+
+* blocks
+xbias vdda 0 iref pd vbp vbpc rs_bias
+xramp vdda 0 vbp vbpc rst trim0 trim1 trim2 trim3 ramp rs_ramp
+
+* channel comparator, held above full scale
+vhold holdlevel 0 0.6
+rhold holdlevel hold0 10k
+xchannel vdda 0 vbp ramp hold0 preout0 rs_preamp
+xchannelstage vdda 0 vbp pd preout0 cmp0 rs_stage2
+
+* The load comparators take their own bias, as the other channels would. On the
+* ramp's vbp their stage-2 edges kick vbp and the ramp current far harder than
+* their inputs kick the ramp.
+xreferenceload vdda irefload rs_bench_reference
+xbiasload vdda 0 irefload pd vbpload vbpcload rs_bias
+
+* 15 load comparators, held at vload
+.param vload=0.6
+vload loadlevel 0 {vload}
+rload1 loadlevel hold1 10k
+xload1 vdda 0 vbpload ramp hold1 preout1 rs_preamp
+xloadstage1 vdda 0 vbpload pd preout1 cmp1 rs_stage2
+rload2 loadlevel hold2 10k
+xload2 vdda 0 vbpload ramp hold2 preout2 rs_preamp
+xloadstage2 vdda 0 vbpload pd preout2 cmp2 rs_stage2
+rload3 loadlevel hold3 10k
+xload3 vdda 0 vbpload ramp hold3 preout3 rs_preamp
+xloadstage3 vdda 0 vbpload pd preout3 cmp3 rs_stage2
+rload4 loadlevel hold4 10k
+xload4 vdda 0 vbpload ramp hold4 preout4 rs_preamp
+xloadstage4 vdda 0 vbpload pd preout4 cmp4 rs_stage2
+rload5 loadlevel hold5 10k
+xload5 vdda 0 vbpload ramp hold5 preout5 rs_preamp
+xloadstage5 vdda 0 vbpload pd preout5 cmp5 rs_stage2
+rload6 loadlevel hold6 10k
+xload6 vdda 0 vbpload ramp hold6 preout6 rs_preamp
+xloadstage6 vdda 0 vbpload pd preout6 cmp6 rs_stage2
+rload7 loadlevel hold7 10k
+xload7 vdda 0 vbpload ramp hold7 preout7 rs_preamp
+xloadstage7 vdda 0 vbpload pd preout7 cmp7 rs_stage2
+rload8 loadlevel hold8 10k
+xload8 vdda 0 vbpload ramp hold8 preout8 rs_preamp
+xloadstage8 vdda 0 vbpload pd preout8 cmp8 rs_stage2
+rload9 loadlevel hold9 10k
+xload9 vdda 0 vbpload ramp hold9 preout9 rs_preamp
+xloadstage9 vdda 0 vbpload pd preout9 cmp9 rs_stage2
+rload10 loadlevel hold10 10k
+xload10 vdda 0 vbpload ramp hold10 preout10 rs_preamp
+xloadstage10 vdda 0 vbpload pd preout10 cmp10 rs_stage2
+rload11 loadlevel hold11 10k
+xload11 vdda 0 vbpload ramp hold11 preout11 rs_preamp
+xloadstage11 vdda 0 vbpload pd preout11 cmp11 rs_stage2
+rload12 loadlevel hold12 10k
+xload12 vdda 0 vbpload ramp hold12 preout12 rs_preamp
+xloadstage12 vdda 0 vbpload pd preout12 cmp12 rs_stage2
+rload13 loadlevel hold13 10k
+xload13 vdda 0 vbpload ramp hold13 preout13 rs_preamp
+xloadstage13 vdda 0 vbpload pd preout13 cmp13 rs_stage2
+rload14 loadlevel hold14 10k
+xload14 vdda 0 vbpload ramp hold14 preout14 rs_preamp
+xloadstage14 vdda 0 vbpload pd preout14 cmp14 rs_stage2
+rload15 loadlevel hold15 10k
+xload15 vdda 0 vbpload ramp hold15 preout15 rs_preamp
+xloadstage15 vdda 0 vbpload pd preout15 cmp15 rs_stage2
+
+.options method=gear reltol=1e-4
+.save v(ramp) v(rst)
+
+.control
+* The channel resets a full-scale ramp 0.2 us after it passes 400 mV: the
+* comparator's delay (up to 145 ns at 400 mV) and three clocks for the done
+* flag and rst. A short first run gives the slope that places that reset. The
+* reset is not moved during the main run, since an edge moved there is no
+* breakpoint and the time step can skip it.
+let early = release + 0.5u
+let late = release + 1.5u
+tran 4n $&late
+meas tran early_level find v(ramp) at=$&early
+meas tran late_level find v(ramp) at=$&late
+let slope = (late_level - early_level)/(late - early)
+let fullscale = second + (early - release) + (0.4 - early_level)/slope + latency
+if fullscale gt second + window
+  echo "Error: the second ramp stays below 400 mV, so no full-scale reset is simulated"
+  quit 1
+end
+let finish = fullscale + shortest + 1.52u
+alterparam fullscale = $&fullscale
+reset
+tran 4n $&finish
+meas tran fullscale_top max v(ramp) from=$&second
+let fullscale_top_mv = 1e3*fullscale_top
+print fullscale_top_mv
+.endc
+.include benches/measure/ramp_memory.ngspice
+.end

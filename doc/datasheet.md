@@ -21,8 +21,8 @@ specification's ranges that the sign-off corners leave out are in [Crossings](cr
 
 | cell | contents |
 |---|---|
-| rs_bias | NMOS diode on the 500 nA reference, cascoded 1:2 NMOS mirror into a PMOS diode (vbp) and a resistor drop to the cascode bias (vbpc), power-down switches, and a self-timed pull-down that helps vbp down at wake-up |
-| rs_ramp | cascoded PMOS base source and four binary trim branches, 16 cap_cmim units (40 pF), a 17 kohm rppd start resistor in the capacitor's bottom-plate return, and a 0.3/0.13 um NMOS reset switch with a dummy of its size for its charge |
+| rs_bias | a PMOS common-gate stage at the reference pin that also opens the path in power-down, a self-cascode 1:2 NMOS mirror into a PMOS diode (vbp) and a resistor drop to the cascode bias (vbpc), power-down switches, and a self-timed pull-down that helps vbp down at wake-up |
+| rs_ramp | cascoded PMOS base source and four binary trim branches, 16 cap_cmim units (40 pF), a 20 kohm rppd start resistor in the capacitor's bottom-plate return, and a 0.3/0.13 um NMOS reset switch with a dummy of its size for its charge |
 | rs_hold | a 0.3/0.13 um NMOS switch and one 61 x 61 um cap_cmim (5.6 pF), top plate on the hold node |
 | rs_preamp | PMOS pair 9/0.4 um in weak inversion with its wells on VDDA, a 4.2/4 um PMOS tail from vbp (1.05 uA), a 6/8 um NMOS mirror load |
 | rs_stage2 | NMOS common-source stage (2/2 um) with a minimum-length cut-off switch and a PMOS load from vbp (0.25 uA), then three inverters |
@@ -36,7 +36,7 @@ specification's ranges that the sign-off corners leave out are in [Crossings](cr
 | vdda | supply | | analog supply, 1.08 to 1.32 V |
 | vddd | supply | | logic supply, moved with vdda |
 | vss | supply | | ground |
-| iref | input | VDDA | 500 nA reference current, sourced into the pin |
+| iref | input | VDDA | 500 nA reference current, sourced into the pin from VDDA; in power-down the path is open and the pin rises to VDDA |
 | trim0 to trim3 | input | VDDA | static slope trim, trim3 the most significant, 1000 nominal |
 | vin | input | analog | held input, 50 to 400 mV |
 | ramp | output | analog | the ramp, for the channels that share it |
@@ -52,7 +52,10 @@ specification's ranges that the sign-off corners leave out are in [Crossings](cr
 ## Operation
 
 While en is low the analog blocks are powered down: vbp and vbpc are pulled to VDDA, the NMOS
-mirror gates are grounded and the reference is dumped to vss. When en rises the channel tracks
+mirror gates are grounded, and the reference path is open, so the reference draws only the pin's
+leakage and its line charges to VDDA. At 500 nA a 1 pF line takes about 5 us to get there after
+the supplies come up. The wake figures are taken from a settled power-down, while the channel
+deck wakes 0.5 us after the supplies, with the line still charging. When en rises the channel tracks
 its input for 144 clocks, holds it for two, and releases the ramp. With start high when en rises,
 the first conversion starts 147 clocks (2.352 us) after the first clock edge that sees en high.
 The counter counts from the ramp's release, and the channel's latch takes the Gray count on the

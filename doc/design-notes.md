@@ -75,6 +75,11 @@ inm device's gate leakage rises steeply with its source voltage and the real tai
 there. The block-alone bench now loads the hold node with the input pair and a tail of its own,
 so the tail settles where the comparator puts it.
 
+**Storage-cell bench lost its operating point.** With the opened reference path, the hold
+bench's operating point failed at ss_cold, gmin and source stepping included, under the options
+itl1=1000 and gminsteps=20 that it had carried since its first version. With the default options
+it converges at every corner, with the same kT/C and tracking figures.
+
 ## Bias and ramp
 
 **NMOS mirror starved at ss_cold.** A 0.3 V rhigh drop for vbpc grew with wcs resistors and cold
@@ -143,6 +148,42 @@ between plots as ngspice variables kept six digits, and the known-answer case of
 read 7.533 uV (at tt the step moved from -7.142 to -7.165 uV once fixed). Values now pass between
 plots as vectors.
 
+**Ramp-memory bench stepped over a release.** Its first version moved the full-scale reset during
+the run with alter. ngspice 45 does not schedule a PWL edge changed in the middle of a run as a
+breakpoint, so the time step passed over the third release and read a false 3 uV (0.008 LSB) at
+ff_hot. A short first run now gives the slope that places the reset, set with alterparam before
+the main run, and the three releases step alike.
+
+**Opening the reference path slowed the wake-up.** With the reference drawn from a cascoded
+source on VDDA, as the benches now give it, and the path opened in power-down, the reference's
+1 pF line rises to VDDA while the channel is down. At wake-up its charge drove the mirror to about
+three times its current, and the ramp current took 2.18 us to settle within 0.05 % at ss_cold
+against 1.43 us before (bias bench, schematic). A charge-removal capacitor on refin, a wider
+switch, a PMOS that dumps the line while it stands above refin, a series kit resistor and a
+capacitor from the pin to pd each left it at 2.2 us or more. What helped was a PMOS common-gate
+stage at the pin, its gate at vss while on, so the pin stands a gate-source voltage above vss and
+the line settles through it, with a self-cascode mirror under it to leave the headroom: 1.85,
+1.95 and 2.19 us at ss_cold, tt and ff_hot. ff_hot still misses the 2.0 us of bias_wake
+(signoff/pending). The enable of the wake bench now comes 5.5 us after the supplies, once the line
+has reached VDDA, so it wakes from a settled power-down.
+
+**Self-cascode mirror against the trim range.** Under the common-gate stage, the self-cascode
+leaves only 66 to 120 mV across the diode (5/10 um under 20/1 um cascodes), and the ramp current
+fell 1.6 % more at ss_cold than at tt, which left 2.2 % of trim range at ss_cold against the
+3.3 % of three sigma of mismatch. Longer mirror devices (2.5/20 um) gave 137 mV and 0.5 %, but
+halved the mirror's transconductance and the wake-up took 2.46 and 2.72 us at tt and ff_hot, which
+would break the specification's wake row at ff_hot. Short cascodes helped neither. The 5/10 um
+mirror is kept and the trim step set to 2.2 %, which reaches the nominal slope at ss_cold and
+ff_hot with three sigma to spare and lands both within 0.9 % of a code.
+
+**Reference path leaked at ff_hot.** One 2/0.13 um switch with VDDA across it in power-down took
+5.4 nA at ff_hot, over the bias block's 5 nA share. Two in series, the second 1/1 um, take under
+1 nA.
+
+**Power-down bench read the line charging.** At power-up the reference charges its 1 pF line to
+VDDA through the open path in about 5 us at ff_hot, so the 4 to 6 us window read 32 nA against a
+settled 18 nA. The window is now 7 to 9 us.
+
 ## Channel
 
 **Operating point failed at ss_cold.** With the logic's outputs unknown at time zero, the analog
@@ -198,6 +239,19 @@ with the sign-off run's codes at 1e-3. Both gave the same codes at every corner 
 tt, 93 and 151 at ss_cold, 81 and 126 at ff_hot), and the held 70 mV level moved by at most
 0.7 uV (0.002 LSB). The three runs at 1e-4 took 20 minutes of wall time side by side on an 8-core
 machine.
+
+**Channel deck held at trtol 1 by its logic.** XSPICE sets trtol to 1 for the whole circuit once
+any A device is present, so each clock edge cost about 45 time points and the deck took 10 to
+12 minutes a corner. With xtrtol=7 alone, too few steps fell on the charge that the storage
+switch injects as it opens: at ff_hot the pedestal came out 12.9 uV short, the second trip moved
+0.37 ns, and code 126 stood by 1 ps of event order. The deck now keeps trtol at 7 and adds
+zero-valued pulse trains that force 20 ps breakpoints over each fall of smp and rst, and it
+withholds idle_clocks and track_clocks if a fall leaves its window. It runs in 3.6 to 4.5 minutes
+with the same codes at every corner, and a run at reltol=1e-4 gave the same codes at ff_hot,
+where the second trip lies 0.38 ns before a count edge (`signoff sim signoff/channel.toml
+channel`, with the 20 Mohm bench reference of the time). The wake and powerdown decks take the
+same xtrtol without the windows: powerdown reads a current, and wake a ramp current and the
+difference of two trips, which an error in the pedestal moves alike.
 
 ## Layout
 
