@@ -1,7 +1,7 @@
 comparator input-referred noise at the trip point, an estimate from .noise
 * The operating point at the trip fails to converge with the default iteration
 * limit, so itl1 and gminsteps are raised.
-.options reltol=1e-4 itl1=1000 gminsteps=20
+.options reltol=1e-4
 .csparam vsupply={vdd}
 
 * supplies

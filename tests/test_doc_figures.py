@@ -63,5 +63,17 @@ class TrimSpreadTest(unittest.TestCase):
                 figures.trim_spread(Path(folder))
 
 
+
+class OutsideTest(unittest.TestCase):
+    def test_limits_either_side(self):
+        self.assertTrue(figures.outside({"max": 2.0}, 2.2))
+        self.assertFalse(figures.outside({"max": 2.0}, 1.9))
+        self.assertTrue(figures.outside({"min": 3.3}, 3.2))
+        self.assertFalse(figures.outside({"min": 3.3}, 3.4))
+        self.assertTrue(figures.outside({"min": -0.9, "max": 0.9}, -1.0))
+        self.assertTrue(figures.outside({"min": -0.9, "max": 0.9}, 1.0))
+        self.assertFalse(figures.outside({"min": -0.9, "max": 0.9}, 0.5))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -38,24 +38,33 @@ and the ramp, which are not drawn yet, from their schematics.
 
 | figure | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| INL, codes 128 to 1023 | at most 1 LSB | 0.22 | 0.14 | 0.31 | model at the trimmed slope |
-| DNL | at most 0.5 LSB | 0.25 | 0.25 | 0.37 | model at the trimmed slope |
+| INL, codes 128 to 1023 | at most 1 LSB | 0.21 | 0.19 | 0.31 | model at the trimmed slope |
+| DNL | at most 0.5 LSB | 0.31 | 0.25 | 0.37 | model at the trimmed slope |
 | missing codes | none | 0 | 0 | 0 | model at the trimmed slope |
-| highest input below overflow | at least 406 mV | 414.5 | 419.5 | 408.7 | model at the trimmed slope |
-| model against transistors | at most 1 LSB | 0 | 1 | 0 | model and channel deck |
-| second code's error, started from IDLE | at most 2 LSB (tt), 8 LSB | 0.2 | 6.8 | 6.2 | channel deck, trim 1000 |
-| comparator offset sigma | at most 3 mV | 1.39 | | | extracted comparator, 30 seeds |
-| comparator noise | at most 0.15 mV rms | 0.064 | 0.065 | 0.081 | extracted comparator, .noise estimate |
-| VDDA current converting | at most 8 uA | 3.08 | | | channel deck |
-| VDDA current in power-down | at most 50 nA | 0.83 | 0.11 | 18.0 | powerdown deck |
-| enable to first conversion | at most 3 us | 2.36 | 2.36 | 2.36 | wake deck |
-| gain error after trim | within 0.9 % | -0.03 | 0.15 | -0.77 | trim deck |
+| code of 406 mV, slope 1.25 % slow | at most 1020 | 1006 | 993 | 1015 | model |
+| codes of 44 mV above the ramp's start, slope 1.25 % fast | at least 16 | 57 | 45 | 65 | model |
+| model against transistors | at most 1 LSB | 1 | 1 | 0 | model and channel deck |
+| second code's error, started from IDLE | at most 2 LSB (tt), 8 LSB | 0.2 | 5.8 | 5.2 | channel deck, trim 1000 |
+| comparator offset sigma | at most 3 mV | 2.03 | | | extracted comparator, 30 seeds |
+| comparator noise | at most 0.15 mV rms | 0.064 | 0.066 | 0.080 | extracted comparator, .noise estimate |
+| VDDA current converting, reference included | at most 8 uA | 3.76 | | | channel deck |
+| VDDA current in power-down, reference included | at most 50 nA | 1.09 | 0.22 | 18.6 | powerdown deck |
+| enable to first conversion | at most 3 us | 2.37 | 2.37 | 2.37 | wake deck |
+| trip point and ramp at that start | within 1 LSB | 0.012 | 0.006 | 0.030 | wake deck |
+| gain error after trim | within 0.9 % | -0.003 | -0.54 | -0.76 | trim deck |
+| trim range beyond the nominal slope, up and down | at least 3.3 % | 15.6, 17.8 | 3.34, 26.4 | 29.0, 8.48 | trim deck |
+| held error after 120 clocks of a full-range step | at most 0.1 LSB | 0.000 | 0.028 | 0.000 | hold deck |
+| ramp start after any conversion, spread | at most 0.1 LSB | 0.000 | 0.009 | 0.000 | ramp_memory deck |
 | logic bench failures | none | 0 | | | RTL in Icarus, 1291 conversions |
 | gate-level failures | none | 0 | | | routed netlist in Icarus, 1206 conversions |
 | worst setup slack, slow and fast | at least 0 ns | 3.00, 3.59 | | | routed netlist, OpenSTA |
 
 The bias block and the ramp are simulated from their schematics, and the comparator and storage
-cell from their extracted layouts. The wake-up stretch goal of 1.5 us is missed (2.36 us).
+cell from their extracted layouts. The wake-up stretch goal of 1.5 us is missed (2.37 us), the
+bias settles within 0.05 % in 2.20 us at ff_hot against the 2.0 us planned, and the comparator's
+offset sigma of 2.03 mV is over its 2 mV budget, though within the specification's 3 mV. Over 30
+mismatch samples at ss_cold and ff_hot the trim leaves every part within 1.08 % of the nominal
+slope (`make trim-spread`, doc/trim-spread.md).
 
 Open items, misses included, stand in signoff/pending, which CI prints. The datasheet
 (doc/datasheet.md) gives operation, timing and the remaining figures.
@@ -93,8 +102,9 @@ SIGNOFF OPEN means that every failure stands on the list of open items, signoff/
 | `make test` | runs the project's own tests (the test command) |
 | `signoff sim signoff/channel.toml BENCH --corner tt` | runs one testbench at one corner |
 | `signoff run signoff/channel.toml` | runs every check of the channel |
-| `.ci/run` | builds everything from source, runs the tests and signs off every configuration |
-| `make crossings` | runs the blocks' short testbenches at the crossings of the ranges and writes doc/crossings.md |
+| `.ci/run` | builds everything from source, runs the tests, signs off every configuration and prints its wall and CPU time |
+| `make crossings` | runs the blocks' short testbenches at the crossings of the ranges, and the trim search and channel deck with the reference behind 20 Mohm, and writes doc/crossings.md |
+| `make trim-spread` | runs the trim search on 30 mismatch samples at ss_cold and ff_hot and writes doc/trim-spread.md |
 | `make datasheet` | writes doc/figures.md and the datasheet's plots from the last sign-off runs |
 | `make -s logic-bench` | runs the logic's self-checking testbench in Icarus |
 | `make -s flow-bench` | takes the control logic through the OpenROAD flow, times it and runs the routed netlist at gate level |

@@ -82,32 +82,52 @@ the last of them.
 | SAMPLE | merges with the request and restarts the tracking count | 120 clocks after the start |
 | HOLD, CONVERT, CLOSE, DONE | is held for the SAMPLE that follows DONE | 120 clocks after the next valid rise |
 
+The 120 clocks of tracking take a 50 to 400 mV step of vin, either way, to within 0.028 LSB at
+ss_cold and far less at tt and ff_hot (row hold_tracking), and the ramp starts within 0.009 LSB
+of the same level after a full-scale conversion, an overflow or a long reset (row ramp_memory),
+so no code depends on the conversion before it.
+
 valid falls on the edge where smp falls, and the code of a request comes with the first valid
 rise after that. From IDLE a code comes at most 1149 clocks (18.4 us) after its start. start held
 high gives conversions back to back. en low at any time returns the channel to OFF on the edge
 that samples it, clears the request and discards a conversion in progress.
 
-The code is the count at the comparator's edge. The ramp starts at about 18.4 mV at tt (17.0 to
-20.4 mV over the corners, the ramp current through the start resistor), and the comparator's
-delay of 100 to 145 ns (6 to 9 counts) moves every code up, so at tt a held input v converts to
-about (v - 18.4 mV)/LSB + 8. At the trim code that each corner's search finds, the model converts
-406 mV (400 mV with 3 sigma of the 2 mV offset budget) at code 989 to 1016 and 44 mV at code 62
-to 81, so that range stays clear of overflow and of the ramp's start. The slower slope that the
-trim leaves in a mismatched part is not yet in this margin. An input below the ramp's start reads
-as overflow, because the comparator is already high when the ramp is released.
+The code is the count at the comparator's edge. The ramp starts at about 21.4 mV at tt (17.4 to
+26.3 mV over the corners at their trim codes, the ramp current through the 20 kohm start
+resistor), and the comparator's delay of 98 to 138 ns (6 to 9 counts) moves every code up, so at
+tt a held input v converts to about (v - 21.4 mV)/LSB + 8. The code map is judged with the model
+at the slope that a mismatched part keeps after trim, 1.25 % either side of the nominal (see
+Trim): 406 mV, which is 400 mV with 3 sigma of the 2 mV offset budget, converts at code 993 to
+1015 at the slowest slope, and 44 mV converts 45 to 65 codes above the code of an input at the
+ramp's start at the fastest (rows code_map_top and code_map_bottom). An input below the ramp's
+start reads as overflow, because the comparator is already high when the ramp is released.
 
 ## Trim
 
-The four trim pins set the ramp current alone, in steps of 1.75 % from -14 % (0000) to +12.25 %
-(1111), with 1000 nominal. The trim bench searches the sixteen codes at each corner and reports
-the slope error left after trim (the row trimmed_gain in [Figures](figures.md)). The untrimmed
-slope moves by about -10.5 % at ss_cold and +12.9 % at ff_hot with the capacitor's corners, so the
-search picks the top code (1111) at ss_cold and code 0001 at ff_hot, and the trim range leaves
-about 0.15 % of ramp current to spare at ss_cold and 2.8 % at ff_hot. The ramp current's mismatch
-sigma is 1.09 % (30 fixed seeds at tt, `signoff sim signoff/channel.toml bias --samples 30`,
-schematic), so a part slower than typical by about a sixth of a sigma at ss_cold cannot be trimmed
-to within 0.9 %. No run of the trim search over mismatch samples exists yet. Both are open items
-(review-R3 and review-C2 in signoff/pending).
+The four trim pins set the ramp current alone, in steps of 2.23 % of the nominal current from
+-17.8 % (0000) to +15.6 % (1111), with 1000 nominal at tt. The trim bench searches the sixteen
+codes at each corner and reports the slope error left after trim (row trimmed_gain), and the
+range that the end codes leave beyond the nominal slope (rows trim_range_up and trim_range_down,
+each at least three sigma of the ramp current's mismatch). The untrimmed slope at 1000 is about
+-10.4 % at ss_cold and +11.4 % at ff_hot, mostly from the capacitor's corners, and the search
+picks 1000 at tt, 1101 at ss_cold and 0011 at ff_hot (trim bench, schematic).
+
+| corner | code | error after trim | range left beyond the nominal slope |
+|---|---|---|---|
+| tt | 1000 | -0.003 % | +15.6 % and -17.8 % |
+| ss_cold | 1101 | -0.54 % | +3.34 % at 1111 |
+| ff_hot | 0011 | -0.76 % | -8.48 % at 0000 |
+
+Over 30 fixed mismatch samples of the channel's own devices (`make trim-spread`, schematic,
+recorded in [Trim over mismatch](trim-spread.md)), the slope at 1000 has a sigma of 0.70 % at
+ss_cold and 0.84 % at ff_hot, the search never needs an end code, and the error after trim lies
+between -1.08 % and +0.95 %. The code map is therefore judged at 1.25 % either side of the
+nominal slope (see Operation). The step is a little above the 2.05 % first planned because the
+reference's common-gate stage leaves the ramp current 1.6 % lower at ss_cold than at tt, and
+2.23 % is the step that reaches the nominal slope there with three sigma of the earlier 1.09 %
+mismatch estimate to spare while the nominal corners land within 0.9 % of a code. A reference
+that loses 5.5 % in a 20 Mohm shunt, a crossing at tt, is trimmed to +1.02 % only, since a code
+falls up to half a step from any slope that is not one of the nominal corners'.
 
 ## Linearity and noise
 
@@ -127,10 +147,12 @@ is reported by the model as a transition noise of about 0.2 LSB rms.
 
 ## Power
 
-The analog supply draws about 3.1 uA while converting at tt (bias 1.0 uA, ramp 1.0 uA, preamp
-1.05 uA, stage 2 up to 0.3 uA once tripped). In power-down each block stays under 5 nA at every
-corner, and the channel with its three VDDA buffers draws 18 nA at ff_hot, where the
-buffers take most of it.
+The analog supply draws about 3.8 uA while converting at tt (the 500 nA reference, now drawn
+from VDDA, and the bias's own 1.07 uA, ramp 1.0 uA, preamp 1.05 uA, stage 2 up to 0.3 uA once
+tripped). In power-down each block stays under 5 nA at every corner, the reference path is open
+so the reference adds only the pin's leakage, and the channel with its three VDDA buffers draws
+18.6 nA at ff_hot, where the buffers take most of it. These currents are read 7 to 9 us after
+the supplies come up, once the reference line has charged to VDDA.
 
 ## Layout
 
@@ -157,9 +179,10 @@ not drawn).
 
 | item | state |
 |---|---|
-| wake-up stretch goal of 1.5 us | not met: 2.36 us, set by the 144 clocks of tracking at wake-up |
+| wake-up stretch goal of 1.5 us | not met: 2.37 us, set by the 144 clocks of tracking at wake-up |
 | storage-cell droop at ff_hot | 0.35 LSB against the specification's 0.5 LSB, above the 0.25 LSB that was planned |
-| acquisition at ss_cold | an estimate, not a simulated transient: the switch's 32 kohm at a 400 mV input (an operating point at ss_cold) with the 6.2 pF capacitor at wcs leaves about 0.05 LSB of a full-scale step after 120 clocks of tracking (0.6 LSB after the 96 clocks used before); no bench holds the tracking to 0.1 LSB yet |
+| bias wake-up at ff_hot | the ramp current settles within 0.05 % 2.20 us after power-down is released at ff_hot (2.05 us at tt), against the 2.0 us planned, because the reference line stands at VDDA while the path is open; at the first conversion start (2.37 us) the trip point and ramp are within 0.03 LSB of their settled values |
+| comparator offset against its budget | 2.03 mV sigma over 30 samples at tt against the 2 mV budget that the code map assumes (the specification's limit is 3 mV); the same comparator gave 1.39 mV on another draw of the samples |
 | control logic in the channel decks | simulated as RTL through d_cosim; the routed netlist is simulated at gate level only in its own bench (Icarus with the kit's cell models and the flow's SDF, cmp swept across the window's edges), not inside the analog decks |
 | checks not run | antenna rules on the drawn cells (the flow checks antennas on the routed control logic only), metal density, and wire resistance: the drawn cells are extracted with capacitance only |
 | bias and ramp layout | not drawn |

@@ -63,6 +63,14 @@ integrals are taken with `integ()` and read with `find ... at=`.
 order of the random draws, and the 30-seed sigma moved from 1.73 to 1.85 mV. A sigma from 30
 samples carries about 13 % of its own uncertainty.
 
+**Offset sigma over its budget on a new draw.** Once the bench reference and rs_bias gained
+devices, the same 30 seeds gave other samples, and the extracted comparator's offset sigma at tt
+came out at 2.03 mV against 1.39 mV before, over the 2 mV budget that the code map assumes
+(`signoff run signoff/channel.toml`). Worked by hand from the drawn pair's and load's areas and
+the plan's Avt figures, about 1.7 to 1.8 mV is to be expected, so the budget had no margin and the
+earlier figure was a low draw. It stays on the list of open items, and the specification's
+3 mV is met.
+
 ## Storage cell
 
 **No .noise result in the storage-cell bench.** The input source had no AC value, and a `.save` of
@@ -75,10 +83,11 @@ inm device's gate leakage rises steeply with its source voltage and the real tai
 there. The block-alone bench now loads the hold node with the input pair and a tail of its own,
 so the tail settles where the comparator puts it.
 
-**Storage-cell bench lost its operating point.** With the opened reference path, the hold
-bench's operating point failed at ss_cold, gmin and source stepping included, under the options
-itl1=1000 and gminsteps=20 that it had carried since its first version. With the default options
-it converges at every corner, with the same kT/C and tracking figures.
+**Storage-cell and noise benches lost their operating points.** With the opened reference path,
+the hold bench's operating point failed at ss_cold, and the noise bench's at two crossings
+(ss_cold with 1.32 V, and ss_cold with bcs passives), gmin and source stepping included, under the options
+itl1=1000 and gminsteps=20 that both had carried since their first versions. With the default
+options both converge at every corner and crossing.
 
 ## Bias and ramp
 
