@@ -96,10 +96,16 @@ set bestcode = 0
 set firstslope = 0
 set lastslope = 0
 set slope1000 = 0
+set codes_run = ""
 
-* short ramps, 3 us from the second count, for all 16 codes
+* Short ramps, 2.5 us from the second count. The ends and code 1000 come first,
+* then the search starts at the code that a straight line through them gives and
+* walks toward the nominal slope while each step's error falls below the last,
+* since the slope rises with the code. The best of every code run is kept.
+set step = 0
 set code = 0
-while $code lt 16
+set walking = 0
+while $step ge 0
   let c = $code
   let bit0 = c - 2*floor(c/2)
   let bit1 = floor(c/2) - 2*floor(c/4)
@@ -114,11 +120,11 @@ while $code lt 16
   alterparam level2 = $&l2
   alterparam level3 = $&l3
   reset
-  tran 4n 3.6u
+  tran 4n 3.1u
   let half = $supplyvalue/2
   meas tran start when v(rst)=$&half fall=1
   let from = start + 16n
-  let to = start + 3.016u
+  let to = start + 2.516u
   set fromvalue = $&from
   set tovalue = $&to
   linearize v(ramp)
@@ -128,22 +134,59 @@ while $code lt 16
   let q = inside*(time - mt)
   let slope = mean(q*v(ramp))/mean(q*q)
   let error = abs(slope/$nominal - 1)
-  if $code eq 0
-    set firstslope = $&slope
-  end
-  if $code eq 8
-    set slope1000 = $&slope
-  end
-  if $code eq 15
-    set lastslope = $&slope
-  end
-  if error lt $bestvalue
+  set codes_run = "$codes_run $code"
+  let improved = error lt $bestvalue
+  if improved
     set bestvalue = $&error
     set bestcode = $code
   end
-  let c = $code + 1
-  set code = $&c
+
+  * next code
+  if $step eq 0
+    set firstslope = $&slope
+    set code = 8
+  end
+  if $step eq 1
+    set slope1000 = $&slope
+    set code = 15
+  end
+  if $step eq 2
+    set lastslope = $&slope
+    let estimate = 8 + ($nominal - $slope1000)*15/($lastslope - $firstslope)
+    let estimate = floor(estimate + 0.5)
+    let estimate = (estimate lt 0)*0 + (estimate gt 15)*15 + (estimate ge 0)*(estimate le 15)*estimate
+    set code = $&estimate
+  end
+  if $step eq 3
+    let direction = 2*(slope lt $nominal) - 1
+    set direction = $&direction
+    set walking = 1
+  end
+  if $step ge 4
+    if error lt $lastvalue
+      set walking = 1
+    else
+      set walking = 0
+    end
+  end
+  if $step ge 3
+    set lastvalue = $&error
+  end
+  if $step ge 3
+    let next = $code + $direction
+    if (next lt 0) or (next gt 15)
+      set walking = 0
+    end
+    if $walking eq 1
+      set code = $&next
+    else
+      set step = -2
+    end
+  end
+  let s = $step + 1
+  set step = $&s
 end
+echo "trim: codes searched:$codes_run"
 
 * full counting window at the chosen code
 set code = $bestcode

@@ -105,8 +105,9 @@ start reads as overflow, because the comparator is already high when the ramp is
 ## Trim
 
 The four trim pins set the ramp current alone, in steps of 2.23 % of the nominal current from
--17.8 % (0000) to +15.6 % (1111), with 1000 nominal at tt. The trim bench searches the sixteen
-codes at each corner and reports the slope error left after trim (row trimmed_gain), and the
+-17.8 % (0000) to +15.6 % (1111), with 1000 nominal at tt. The trim bench searches the codes
+at each corner (the end codes, 1000, and a walk from the code that a straight line through
+them gives) and reports the slope error left after trim (row trimmed_gain), and the
 range that the end codes leave beyond the nominal slope (rows trim_range_up and trim_range_down,
 each at least three sigma of the ramp current's mismatch). The untrimmed slope at 1000 is about
 -10.4 % at ss_cold and +11.4 % at ff_hot, mostly from the capacitor's corners, and the search

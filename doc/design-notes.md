@@ -262,6 +262,14 @@ channel`, with the 20 Mohm bench reference of the time). The wake and powerdown 
 same xtrtol without the windows: powerdown reads a current, and wake a ramp current and the
 difference of two trips, which an error in the pedestal moves alike.
 
+**CI over its CPU budget.** The first clean-clone run of .ci/run with the true reference took
+27 minutes and 107 CPU-minutes against 100. The trim search, which the trim bench, the model
+bench and the reset-switch fault each run at three corners, simulated a 3.6 us ramp for all
+sixteen codes. It now runs 2.6 us ramps for the end codes and 1000 and walks from the code that a
+straight line through them gives, five ramps at each corner of the sign-off run, with the same
+codes and trimmed gains at ss_cold and ff_hot and a range 0.002 % smaller at ss_cold. The wake
+deck stops 0.4 us after its last read at ss_cold, not 3.2 us.
+
 ## Layout
 
 **Off-grid contacts in the preamp.** Contact positions along the poly buses were computed by
