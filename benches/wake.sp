@@ -37,7 +37,7 @@ xcontrol vddd clk rst_n en start cmp pd smp rst ready valid ovf
 .control
 * XSPICE cuts trtol to 1 for the whole circuit unless told otherwise, which doubles the run.
 set xtrtol=7
-tran 1n 17.2u 0 4n
+tran 1n 18u 0 4n
 let half = vlogic/2
 
 * first conversion start

@@ -268,7 +268,9 @@ bench and the reset-switch fault each run at three corners, simulated a 3.6 us r
 sixteen codes. It now runs 2.6 us ramps for the end codes and 1000 and walks from the code that a
 straight line through them gives, five ramps at each corner of the sign-off run, with the same
 codes and trimmed gains at ss_cold and ff_hot and a range 0.002 % smaller at ss_cold. The wake
-deck stops 0.4 us after its last read at ss_cold, not 3.2 us.
+deck now stops at 18 us, 0.7 us after its last read (the settled conversion's comparator edge at
+ss_cold, 17.3 us), not 20 us. A first cut at 17.2 us was made from the last ramp read alone and
+lost that edge at ss_cold in a clean-clone CI run.
 
 ## Layout
 
