@@ -171,8 +171,6 @@ while $step ge 0
   end
   if $step ge 3
     set lastvalue = $&error
-  end
-  if $step ge 3
     let next = $code + $direction
     if (next lt 0) or (next gt 15)
       set walking = 0

@@ -310,15 +310,15 @@ def code_map(corner, parameters, residual=TRIM_RESIDUAL):
     input at the ramp's start (the first converted step)."""
     slow = with_slope(parameters, NOMINAL_SLOPE * (1 - residual))
     fast = with_slope(parameters, NOMINAL_SLOPE * (1 + residual))
-    tops, bottoms, margins = [], [], []
+    slow_spans, fast_spans, margins = [], [], []
     for name, loads in LOAD_PATTERNS.items():
         pairs = sweep_pairs(run_model(corner.folder / f"slow_{name}", slow, loads))
-        tops.append(coverage(pairs, f"slow_{name}").code_top)
+        slow_spans.append(coverage(pairs, f"slow_{name}"))
         pairs = sweep_pairs(run_model(corner.folder / f"fast_{name}", fast, loads))
-        bottom = coverage(pairs, f"fast_{name}").code_bottom
-        bottoms.append(bottom)
-        margins.append(bottom - pairs[0][1])
-    return CodeMap(None if None in tops else max(tops), min(bottoms), min(margins))
+        fast_spans.append(coverage(pairs, f"fast_{name}"))
+        margins.append(fast_spans[-1].code_bottom - pairs[0][1])
+    return CodeMap(worst_coverage(slow_spans).code_top, worst_coverage(fast_spans).code_bottom,
+                   min(margins))
 
 
 def code_error(model_codes, channel_codes):
