@@ -25,19 +25,19 @@ rtrim1 0 trim1 10k
 rtrim0 0 trim0 10k
 
 * blocks and their loads
-xbias biassupply 0 iref pd vbp vbpc rs_bias
+xbias biassupply 0 iref pd vbp vbpc vbc rs_bias
 xramp rampsupply 0 vbp vbpc rst trim0 trim1 trim2 trim3 ramp rs_ramp
 vhold holdlevel 0 0.2
 rhold holdlevel hold 10k
-xpreamp vdda 0 vbp ramp hold preout rs_preamp
-xstage2 vdda 0 vbp pd preout cmp rs_stage2
+xpreamp vdda 0 vbc ramp hold preout rs_preamp
+xstage2 vdda 0 vbc pd preout cmp rs_stage2
 
 * The ramp is held at its start level by an ammeter, so the ramp current is
 * read as a current while the bias wakes.
 vmeterout ramp 0 8m
 
-* vbp against the density that the comparator relies on, l=4u
-xcontract contract vbp vdda vdda sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* a copy of the preamp tail on vbc
+xcontract contract vbc vdda vdda sg13_lv_pmos w=4.2u l=4u ng=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u
 vcontract contract 0 {vdd-0.5}
 
 .options method=gear reltol=1e-4
@@ -67,8 +67,8 @@ let i_ramp_ua = 1e6*rampfinal
 let wake_settle_us = 1e6*(settled - wake)
 let i_pd_na = 1e9*biasdown
 let i_pd_ramp_na = 1e9*rampdown
-let vbp_na_um = 1e9*contractfinal/4
+let i_tail_ua = 1e6*contractfinal
 let vsd_source_mv = 1e3*(supply - sourcefinal)
-print i_bias_ua i_ramp_ua wake_settle_us i_pd_na i_pd_ramp_na vbp_na_um vsd_source_mv
+print i_bias_ua i_ramp_ua wake_settle_us i_pd_na i_pd_ramp_na i_tail_ua vsd_source_mv
 .endc
 .end

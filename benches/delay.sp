@@ -12,8 +12,9 @@ vbias vbias 0 {vdd}
 * bias block on 500 nA, its power-down pulls vbp to vdda
 .include benches/rs_bench.spice
 xreference vbias iref rs_bench_reference
-xbias vbias 0 iref pd vbp vbpc rs_bias
-cwire_vbp vbp 0 25f
+xbias vbias 0 iref pd vbp vbpc vbc rs_bias
+cwire_vbp vbp 0 20f
+cwire_vbc vbc 0 10f
 cwire_vbpc vbpc 0 10f
 
 * power-down, raised after the conversion
@@ -46,29 +47,29 @@ rin400 in400 vin400 2k
 
 * channels: storage cell, preamp, stage 2, logic buffer
 xhold50 vin50 smp hold50 0 rs_hold
-xpre50 vdda 0 vbp ramp hold50 pre50 rs_preamp
-xst50 vdda 0 vbp pd pre50 cmp50 rs_stage2
+xpre50 vdda 0 vbc ramp hold50 pre50 rs_preamp
+xst50 vdda 0 vbc pd pre50 cmp50 rs_stage2
 xbuf50 logic50 cmp50 vddd 0 sg13g2_buf_1
 
 xhold100 vin100 smp hold100 0 rs_hold
-xpre100 vdda 0 vbp ramp hold100 pre100 rs_preamp
-xst100 vdda 0 vbp pd pre100 cmp100 rs_stage2
+xpre100 vdda 0 vbc ramp hold100 pre100 rs_preamp
+xst100 vdda 0 vbc pd pre100 cmp100 rs_stage2
 xbuf100 logic100 cmp100 vddd 0 sg13g2_buf_1
 
 vsense ramp ramp200 0
 xhold200 vin200 smp hold200 0 rs_hold
-xpre200 vpre 0 vbp ramp200 hold200 pre200 rs_preamp
-xst200 vst2 0 vbp pd pre200 cmp200 rs_stage2
+xpre200 vpre 0 vbc ramp200 hold200 pre200 rs_preamp
+xst200 vst2 0 vbc pd pre200 cmp200 rs_stage2
 xbuf200 logic200 cmp200 vddd 0 sg13g2_buf_1
 
 xhold300 vin300 smp hold300 0 rs_hold
-xpre300 vdda 0 vbp ramp hold300 pre300 rs_preamp
-xst300 vdda 0 vbp pd pre300 cmp300 rs_stage2
+xpre300 vdda 0 vbc ramp hold300 pre300 rs_preamp
+xst300 vdda 0 vbc pd pre300 cmp300 rs_stage2
 xbuf300 logic300 cmp300 vddd 0 sg13g2_buf_1
 
 xhold400 vin400 smp hold400 0 rs_hold
-xpre400 vdda 0 vbp ramp hold400 pre400 rs_preamp
-xst400 vdda 0 vbp pd pre400 cmp400 rs_stage2
+xpre400 vdda 0 vbc ramp hold400 pre400 rs_preamp
+xst400 vdda 0 vbc pd pre400 cmp400 rs_stage2
 xbuf400 logic400 cmp400 vddd 0 sg13g2_buf_1
 
 * wire loads between the blocks, estimates as in the channel

@@ -31,10 +31,10 @@ vramp rampsrc 0 8m
 rramp rampsrc ramp 10k
 
 * storage cell and its load
-xbias vdda 0 iref pd vbp vbpc rs_bias
+xbias vdda 0 iref pd vbp vbpc vbc rs_bias
 xhold vin smp vhold 0 rs_hold
-xpreamp vdda 0 vbp ramp vhold preout rs_preamp
-xstage2 vdda 0 vbp pd preout cmp rs_stage2
+xpreamp vdda 0 vbc ramp vhold preout rs_preamp
+xstage2 vdda 0 vbc pd preout cmp rs_stage2
 xcmpbuf cmpbuf cmp vddd 0 sg13g2_buf_1
 
 

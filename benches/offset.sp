@@ -9,8 +9,9 @@ vddd vddd 0 {vddd}
 * bias block on 500 nA
 .include benches/rs_bench.spice
 xreference vdda iref rs_bench_reference
-xbias vdda 0 iref pd vbp vbpc rs_bias
-cwire_vbp vbp 0 25f
+xbias vdda 0 iref pd vbp vbpc vbc rs_bias
+cwire_vbp vbp 0 20f
+cwire_vbc vbc 0 10f
 cwire_vbpc vbpc 0 10f
 
 * power-down low
@@ -33,8 +34,8 @@ xrampcap ramp 0 cap_cmim w=163.3u l=163.3u
 
 * storage cell, preamp, stage 2, logic buffer
 xhold vin smp hold 0 rs_hold
-xpre vdda 0 vbp ramp hold pre rs_preamp
-xst vdda 0 vbp pd pre cmp rs_stage2
+xpre vdda 0 vbc ramp hold pre rs_preamp
+xst vdda 0 vbc pd pre cmp rs_stage2
 xbuf logic cmp vddd 0 sg13g2_buf_1
 
 * wire loads between the blocks, estimates as in the channel

@@ -6,12 +6,12 @@ preamp alone: tail current from a bench bias diode, stage 2 as load
 vdda vdda 0 {vdd}
 vpre vpre 0 {vdd}
 
-* bias diode on 1 uA, 250 nA/um at l=4u
-ibias biassrc 0 1u
+* bias diode on 0.5 uA, as the bias block's comparator leg
+ibias biassrc 0 0.5u
 rbiaspar biassrc 0 100meg
-rbias biassrc vbp 10k
-xdiode vbp vbp vdda vdda sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-cwire_vbp vbp 0 25f
+rbias biassrc vbc 10k
+xdiode vbc vbc vdda vdda sg13_lv_pmos w=4.2u l=8.4u ng=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u
+cwire_vbc vbc 0 10f
 
 * ramp side 10 mV below the held input, so out rests low
 vinp inpsrc 0 190m
@@ -20,10 +20,10 @@ vinm inmsrc 0 200m
 rinm inmsrc inm 2k
 
 * preamp into stage 2, power-down low
-xdut vpre 0 vbp inp inm out rs_preamp
+xdut vpre 0 vbc inp inm out rs_preamp
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
-xload vdda 0 vbp pd out cmp rs_stage2
+xload vdda 0 vbc pd out cmp rs_stage2
 
 .save i(vpre) v(out)
 

@@ -44,69 +44,69 @@ rtrim2 trimsource2 trim2 10k
 rtrim3 trimsource3 trim3 10k
 
 * blocks
-xbias vdda 0 iref pd vbp vbpc rs_bias
+xbias vdda 0 iref pd vbp vbpc vbc rs_bias
 xramp vdda 0 vbp vbpc rst trim0 trim1 trim2 trim3 ramp rs_ramp
 
 * channel comparator, held above full scale
 vhold holdlevel 0 0.6
 rhold holdlevel hold0 10k
-xchannel vdda 0 vbp ramp hold0 preout0 rs_preamp
-xchannelstage vdda 0 vbp pd preout0 cmp0 rs_stage2
+xchannel vdda 0 vbc ramp hold0 preout0 rs_preamp
+xchannelstage vdda 0 vbc pd preout0 cmp0 rs_stage2
 
 * The load comparators take their own bias, as the other channels would. On the
 * ramp's vbp their stage-2 edges kick vbp and the ramp current far harder than
 * their inputs kick the ramp.
 xreferenceload vdda irefload rs_bench_reference
-xbiasload vdda 0 irefload pd vbpload vbpcload rs_bias
+xbiasload vdda 0 irefload pd vbpload vbpcload vbcload rs_bias
 
 * 15 load comparators, held at vload
 .param vload=0.6
 vload loadlevel 0 {vload}
 rload1 loadlevel hold1 10k
-xload1 vdda 0 vbpload ramp hold1 preout1 rs_preamp
-xloadstage1 vdda 0 vbpload pd preout1 cmp1 rs_stage2
+xload1 vdda 0 vbcload ramp hold1 preout1 rs_preamp
+xloadstage1 vdda 0 vbcload pd preout1 cmp1 rs_stage2
 rload2 loadlevel hold2 10k
-xload2 vdda 0 vbpload ramp hold2 preout2 rs_preamp
-xloadstage2 vdda 0 vbpload pd preout2 cmp2 rs_stage2
+xload2 vdda 0 vbcload ramp hold2 preout2 rs_preamp
+xloadstage2 vdda 0 vbcload pd preout2 cmp2 rs_stage2
 rload3 loadlevel hold3 10k
-xload3 vdda 0 vbpload ramp hold3 preout3 rs_preamp
-xloadstage3 vdda 0 vbpload pd preout3 cmp3 rs_stage2
+xload3 vdda 0 vbcload ramp hold3 preout3 rs_preamp
+xloadstage3 vdda 0 vbcload pd preout3 cmp3 rs_stage2
 rload4 loadlevel hold4 10k
-xload4 vdda 0 vbpload ramp hold4 preout4 rs_preamp
-xloadstage4 vdda 0 vbpload pd preout4 cmp4 rs_stage2
+xload4 vdda 0 vbcload ramp hold4 preout4 rs_preamp
+xloadstage4 vdda 0 vbcload pd preout4 cmp4 rs_stage2
 rload5 loadlevel hold5 10k
-xload5 vdda 0 vbpload ramp hold5 preout5 rs_preamp
-xloadstage5 vdda 0 vbpload pd preout5 cmp5 rs_stage2
+xload5 vdda 0 vbcload ramp hold5 preout5 rs_preamp
+xloadstage5 vdda 0 vbcload pd preout5 cmp5 rs_stage2
 rload6 loadlevel hold6 10k
-xload6 vdda 0 vbpload ramp hold6 preout6 rs_preamp
-xloadstage6 vdda 0 vbpload pd preout6 cmp6 rs_stage2
+xload6 vdda 0 vbcload ramp hold6 preout6 rs_preamp
+xloadstage6 vdda 0 vbcload pd preout6 cmp6 rs_stage2
 rload7 loadlevel hold7 10k
-xload7 vdda 0 vbpload ramp hold7 preout7 rs_preamp
-xloadstage7 vdda 0 vbpload pd preout7 cmp7 rs_stage2
+xload7 vdda 0 vbcload ramp hold7 preout7 rs_preamp
+xloadstage7 vdda 0 vbcload pd preout7 cmp7 rs_stage2
 rload8 loadlevel hold8 10k
-xload8 vdda 0 vbpload ramp hold8 preout8 rs_preamp
-xloadstage8 vdda 0 vbpload pd preout8 cmp8 rs_stage2
+xload8 vdda 0 vbcload ramp hold8 preout8 rs_preamp
+xloadstage8 vdda 0 vbcload pd preout8 cmp8 rs_stage2
 rload9 loadlevel hold9 10k
-xload9 vdda 0 vbpload ramp hold9 preout9 rs_preamp
-xloadstage9 vdda 0 vbpload pd preout9 cmp9 rs_stage2
+xload9 vdda 0 vbcload ramp hold9 preout9 rs_preamp
+xloadstage9 vdda 0 vbcload pd preout9 cmp9 rs_stage2
 rload10 loadlevel hold10 10k
-xload10 vdda 0 vbpload ramp hold10 preout10 rs_preamp
-xloadstage10 vdda 0 vbpload pd preout10 cmp10 rs_stage2
+xload10 vdda 0 vbcload ramp hold10 preout10 rs_preamp
+xloadstage10 vdda 0 vbcload pd preout10 cmp10 rs_stage2
 rload11 loadlevel hold11 10k
-xload11 vdda 0 vbpload ramp hold11 preout11 rs_preamp
-xloadstage11 vdda 0 vbpload pd preout11 cmp11 rs_stage2
+xload11 vdda 0 vbcload ramp hold11 preout11 rs_preamp
+xloadstage11 vdda 0 vbcload pd preout11 cmp11 rs_stage2
 rload12 loadlevel hold12 10k
-xload12 vdda 0 vbpload ramp hold12 preout12 rs_preamp
-xloadstage12 vdda 0 vbpload pd preout12 cmp12 rs_stage2
+xload12 vdda 0 vbcload ramp hold12 preout12 rs_preamp
+xloadstage12 vdda 0 vbcload pd preout12 cmp12 rs_stage2
 rload13 loadlevel hold13 10k
-xload13 vdda 0 vbpload ramp hold13 preout13 rs_preamp
-xloadstage13 vdda 0 vbpload pd preout13 cmp13 rs_stage2
+xload13 vdda 0 vbcload ramp hold13 preout13 rs_preamp
+xloadstage13 vdda 0 vbcload pd preout13 cmp13 rs_stage2
 rload14 loadlevel hold14 10k
-xload14 vdda 0 vbpload ramp hold14 preout14 rs_preamp
-xloadstage14 vdda 0 vbpload pd preout14 cmp14 rs_stage2
+xload14 vdda 0 vbcload ramp hold14 preout14 rs_preamp
+xloadstage14 vdda 0 vbcload pd preout14 cmp14 rs_stage2
 rload15 loadlevel hold15 10k
-xload15 vdda 0 vbpload ramp hold15 preout15 rs_preamp
-xloadstage15 vdda 0 vbpload pd preout15 cmp15 rs_stage2
+xload15 vdda 0 vbcload ramp hold15 preout15 rs_preamp
+xloadstage15 vdda 0 vbcload pd preout15 cmp15 rs_stage2
 
 .options method=gear reltol=1e-4
 .save v(ramp) v(rst)

@@ -65,12 +65,12 @@ rtrim3 vdda trim3 10k
 .ends rs_bench_trim
 
 * a load channel: its storage cell tracks a bench level, and its comparator sees the ramp
-.subckt rs_bench_load vdda vbp track pd ramp level=100m
+.subckt rs_bench_load vdda vbc track pd ramp level=100m
 vlevel levelsrc 0 {level}
 rlevel levelsrc in 2k
 xhold in track hold 0 rs_hold
-xpreamp vdda 0 vbp ramp hold preout rs_preamp
-xstage2 vdda 0 vbp pd preout cmpa rs_stage2
+xpreamp vdda 0 vbc ramp hold preout rs_preamp
+xstage2 vdda 0 vbc pd preout cmpa rs_stage2
 xcmpbuf cmp cmpa vdda 0 sg13g2_buf_1
 cwire_pre preout 0 2f
 cwire_cmp cmpa 0 3f
@@ -82,21 +82,21 @@ cwire_cmp cmpa 0 3f
 xloadreference vloads loadref rs_bench_reference
 vloadpd loadpdsrc 0 0
 rloadpd loadpdsrc loadpd 1k
-xloadbias vloads 0 loadref loadpd loadvbp loadvbpc rs_bias
+xloadbias vloads 0 loadref loadpd loadvbp loadvbpc loadvbc rs_bias
 rloadtrack vloads loadtrack 10k
-xload1 vloads loadvbp loadtrack loadpd ramp rs_bench_load level={l1}
-xload2 vloads loadvbp loadtrack loadpd ramp rs_bench_load level={l2}
-xload3 vloads loadvbp loadtrack loadpd ramp rs_bench_load level={l3}
-xload4 vloads loadvbp loadtrack loadpd ramp rs_bench_load level={l4}
-xload5 vloads loadvbp loadtrack loadpd ramp rs_bench_load level={l5}
-xload6 vloads loadvbp loadtrack loadpd ramp rs_bench_load level={l6}
-xload7 vloads loadvbp loadtrack loadpd ramp rs_bench_load level={l7}
-xload8 vloads loadvbp loadtrack loadpd ramp rs_bench_load level={l8}
-xload9 vloads loadvbp loadtrack loadpd ramp rs_bench_load level={l9}
-xload10 vloads loadvbp loadtrack loadpd ramp rs_bench_load level={l10}
-xload11 vloads loadvbp loadtrack loadpd ramp rs_bench_load level={l11}
-xload12 vloads loadvbp loadtrack loadpd ramp rs_bench_load level={l12}
-xload13 vloads loadvbp loadtrack loadpd ramp rs_bench_load level={l13}
-xload14 vloads loadvbp loadtrack loadpd ramp rs_bench_load level={l14}
-xload15 vloads loadvbp loadtrack loadpd ramp rs_bench_load level={l15}
+xload1 vloads loadvbc loadtrack loadpd ramp rs_bench_load level={l1}
+xload2 vloads loadvbc loadtrack loadpd ramp rs_bench_load level={l2}
+xload3 vloads loadvbc loadtrack loadpd ramp rs_bench_load level={l3}
+xload4 vloads loadvbc loadtrack loadpd ramp rs_bench_load level={l4}
+xload5 vloads loadvbc loadtrack loadpd ramp rs_bench_load level={l5}
+xload6 vloads loadvbc loadtrack loadpd ramp rs_bench_load level={l6}
+xload7 vloads loadvbc loadtrack loadpd ramp rs_bench_load level={l7}
+xload8 vloads loadvbc loadtrack loadpd ramp rs_bench_load level={l8}
+xload9 vloads loadvbc loadtrack loadpd ramp rs_bench_load level={l9}
+xload10 vloads loadvbc loadtrack loadpd ramp rs_bench_load level={l10}
+xload11 vloads loadvbc loadtrack loadpd ramp rs_bench_load level={l11}
+xload12 vloads loadvbc loadtrack loadpd ramp rs_bench_load level={l12}
+xload13 vloads loadvbc loadtrack loadpd ramp rs_bench_load level={l13}
+xload14 vloads loadvbc loadtrack loadpd ramp rs_bench_load level={l14}
+xload15 vloads loadvbc loadtrack loadpd ramp rs_bench_load level={l15}
 .ends rs_bench_loads

@@ -6,12 +6,12 @@ stage 2 alone: output edges into the logic buffer, input ramped like the preamp 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* bias diode on 1 uA, 250 nA/um at l=4u
-ibias biassrc 0 1u
+* bias diode on 0.5 uA, as the bias block's comparator leg
+ibias biassrc 0 0.5u
 rbiaspar biassrc 0 100meg
-rbias biassrc vbp 10k
-xdiode vbp vbp vdda vdda sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-cwire_vbp vbp 0 25f
+rbias biassrc vbc 10k
+xdiode vbc vbc vdda vdda sg13_lv_pmos w=4.2u l=8.4u ng=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u
+cwire_vbc vbc 0 10f
 
 * The input rises and falls at 3.5 mV/ns through 100 k, about as fast as the
 * preamp output crosses the trip point.
@@ -23,7 +23,7 @@ vpd pdsrc 0 0
 rpd pdsrc pd 1k
 
 * stage 2 into the logic buffer
-xdut vdda 0 vbp pd in out rs_stage2
+xdut vdda 0 vbc pd in out rs_stage2
 xbuf logic out vddd 0 sg13g2_buf_1
 
 .save v(out) v(in)

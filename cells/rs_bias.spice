@@ -1,4 +1,4 @@
-.subckt rs_bias vdda vss iref pd vbp vbpc
+.subckt rs_bias vdda vss iref pd vbp vbpc vbc
 
 * power-down inverse
 xpdp pdb pd vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ l=0.5u cuts its off current in power-down
@@ -22,6 +22,13 @@ xmira drain refin vss vss sg13_lv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u
 xmirb drain refin vss vss sg13_lv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as xmira
 xcasout cut refin drain vss sg13_lv_nmos w=40u l=1u ng=8 as=7.6p ad=6.8p ps=55.6u pd=42.72u $ twice xcasin at the same density
 xcut vbpc pdb cut vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ minimum l, opens the branch in power-down
+
+* comparator leg, a pmos diode of its own, so a comparator's trip never
+* reaches the ramp source's gate
+xmirc drainc refin vss vss sg13_lv_nmos w=2.5u l=5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ half the gate area on refin of a 10u device, the tail needs no better than 10 %
+xcutc vbc pdb drainc vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum l and narrow, opens the leg in power-down with little leak
+xdiodec vbc vbc vdda vdda sg13_lv_pmos w=4.2u l=11u ng=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u $ 2.75 times the tail's length, so the tail carries about 1.2 ua from a 0.5 ua leg
+xupv vbc pdb vdda vdda sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xupp
 
 * pmos diode with its own cascode, vbpc a resistor drop below vbp
 xdrop vbp vbpc vss rhigh w=0.5u l=27u $ about 80 mv at 1 ua, keeps the nmos mirror in saturation at ss and 1.08 v
@@ -51,4 +58,5 @@ xkickcut stack kick vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p
 cwire_dmid dmid vss 1f $ estimate
 cwire_refin refin vss 6f $ estimate, mirror and cascode gate line
 cwire_vbpc_int vbpc vss 3f $ estimate, cascode bias strap
+cwire_drainc drainc vss 1f $ estimate
 .ends rs_bias

@@ -6,17 +6,18 @@ xsmpbuf smpa smp vdda vss sg13g2_buf_1
 xrstbuf rsta rst vdda vss sg13g2_buf_1
 
 * blocks
-xbias vdda vss iref pda vbp vbpc rs_bias
+xbias vdda vss iref pda vbp vbpc vbc rs_bias
 xramp vdda vss vbp vbpc rsta trim0 trim1 trim2 trim3 ramp rs_ramp
 xhold vin smpa vhold vss rs_hold
-xpreamp vdda vss vbp ramp vhold preout rs_preamp
-xstage2 vdda vss vbp pda preout cmpa rs_stage2
+xpreamp vdda vss vbc ramp vhold preout rs_preamp
+xstage2 vdda vss vbc pda preout cmpa rs_stage2
 
 * comparator into the logic
 xcmpbuf cmp cmpa vddd vss sg13g2_buf_1
 
 * wire loads between blocks, estimates
-cwire_vbp vbp vss 25f $ estimate, bias line to ramp, tail and stage-2 load
+cwire_vbp vbp vss 20f $ estimate, bias line to the ramp
+cwire_vbc vbc vss 10f $ estimate, bias line to the tail and stage-2 load
 cwire_vbpc vbpc vss 10f $ estimate, cascode line to the ramp
 cwire_ramp ramp vss 40f $ estimate, ramp line to the comparator and the load taps
 cwire_pre preout vss 2f $ estimate, preamp to stage 2

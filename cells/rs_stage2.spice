@@ -1,4 +1,4 @@
-.subckt rs_stage2 vdda vss vbp pd in out
+.subckt rs_stage2 vdda vss vbc pd in out
 
 * power-down inverse
 xpdn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
@@ -6,7 +6,7 @@ xpdp pdb pd vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.2
 
 * common-source stage
 xcs cs in cut vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ trips near the preamp's balance level at 0.25 ua, l=2u tracks the long load over the corners
-xload cs vbp vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.25 ua at 250 na/um
+xload cs vbc vdda vdda sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the bias diode's width and length, 0.25 ua
 xpullup cs pdb vdda vdda sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ l=0.3u keeps its leak into cs far below the load current
 
 * The cut-off switch must stay at minimum length, because in power-down it alone

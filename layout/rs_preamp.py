@@ -135,17 +135,17 @@ for strips, gates, y_row in dummies:
 box("m1", 6.60, y_inm_low - 0.15, 7.54, y_inm_high + 0.15)
 box("m1", 11.52, y_inm_low - 0.15, 12.46, y_inm_high + 0.15)
 
-# tail from vbp, source on vdda
+# tail from vbc, source on vdda
 x_tail_fet = x_pair + 1.71 - 2.34
 y_tail_fet = 18.7
 tail_strips, tail_gates = fet("pmos", x_tail_fet, y_tail_fet, 4.2, 4, 1)
-y_vbp = 23.3
-box("poly", tail_gates[0][0], y_tail_fet + 4.2, tail_gates[0][1], y_vbp + 0.4)
-poly_contacts(8.4, tail_gates[0][1] - 0.4, y_vbp)
-box("m1", tail_gates[0][0] + 0.26, y_vbp - 0.15, tail_gates[0][1] - 0.24, y_vbp + 0.15)
-via1(7.97, y_vbp)
-hline("m2", 0.0, 8.12, y_vbp)
-pin("m2", "vbp", 0.3, y_vbp)
+y_vbc = 23.3
+box("poly", tail_gates[0][0], y_tail_fet + 4.2, tail_gates[0][1], y_vbc + 0.4)
+poly_contacts(8.4, tail_gates[0][1] - 0.4, y_vbc)
+box("m1", tail_gates[0][0] + 0.26, y_vbc - 0.15, tail_gates[0][1] - 0.24, y_vbc + 0.15)
+via1(7.97, y_vbc)
+hline("m2", 0.0, 8.12, y_vbc)
+pin("m2", "vbc", 0.3, y_vbc)
 y_tail_tap = 20.8
 via1(tail_strips[1], y_tail_tap)
 hline("m2", x_tail - 0.15, tail_strips[1] + 0.15, y_tail_tap)

@@ -150,7 +150,7 @@ pin("m1", "vss", width / 2, 0.4)
 pin("m1", "vdda", width / 2, 9.0)
 pin("m2", "pd", 0.3, tracks["pd"])
 pin("m2", "in", 0.3, tracks["in"])
-pin("m1", "vbp", load.x + 2.0, y_ppad)
+pin("m1", "vbc", load.x + 2.0, y_ppad)
 pin("m1", "out", previous.right_strip + 0.085, y_jog)
 
 write(sys.argv[1])

@@ -168,10 +168,20 @@ def polynomial_fit(points, order):
     return [vector[i] / matrix[i][i] for i in range(size)]
 
 
+def load_step(step_uv, own_step_uv):
+    """A load's step on the ramp, the larger of the ramp deck's two.
+
+    The loads, on a bias of their own, give the step through their inputs alone.
+    The channel's own comparator shares its bias with the ramp, as every channel of
+    an array will, so its step also holds what passes through the bias."""
+    return own_step_uv if abs(own_step_uv) > abs(step_uv) else step_uv
+
+
 def model_parameters(ramp, delay, offset, noise):
     """The model's parameter set from the block figures, in SI units."""
-    v0_mv, slope_mv_us, k, step_uv = require(
-        ramp, ["ramp_v0_mv", "ramp_slope_mv_us", "ramp_k", "ramp_step_uv"], "ramp")
+    v0_mv, slope_mv_us, k, step_uv, own_step_uv = require(
+        ramp, ["ramp_v0_mv", "ramp_slope_mv_us", "ramp_k", "ramp_step_uv", "ramp_own_step_uv"],
+        "ramp")
     (vos_mv,) = require(offset, ["vos_mv"], "offset")
     (vn_mv,) = require(noise, ["vn_mv"], "noise")
     parameters = {
@@ -179,7 +189,7 @@ def model_parameters(ramp, delay, offset, noise):
         "v0": v0_mv * 1e-3,
         "slope": slope_mv_us * 1e3,
         "curvature": k,
-        "step_v": step_uv * 1e-6,
+        "step_v": load_step(step_uv, own_step_uv) * 1e-6,
         "vos": vos_mv * 1e-3,
         "noise_v": vn_mv * 1e-3,
         "noise": 0,

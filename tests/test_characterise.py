@@ -14,7 +14,7 @@ from characterise import CharacterisationError  # noqa: E402
 def block_figures(delays_ns, pedestal_uv=0.0, kicks_uv=None, vos_mv=0.0, slope_mv_us=24.414):
     kicks_uv = kicks_uv or [0.0] * 5
     ramp = {"ramp_v0_mv": 8.0, "ramp_slope_mv_us": slope_mv_us, "ramp_k": 0.0,
-            "ramp_step_uv": 5.0}
+            "ramp_step_uv": 5.0, "ramp_own_step_uv": 0.0}
     delay = {}
     for level, value, kick in zip(characterise.LEVELS_MV, delays_ns, kicks_uv):
         delay[f"delay_{level}_ns"] = value
@@ -61,7 +61,7 @@ class FitTest(unittest.TestCase):
 class ParametersTest(unittest.TestCase):
     def test_known_parameters(self):
         ramp = {"ramp_v0_mv": 13.8, "ramp_slope_mv_us": 27.56, "ramp_k": -6.7e5,
-                "ramp_step_uv": -7.2}
+                "ramp_step_uv": -7.2, "ramp_own_step_uv": 0.3}
         _, delay, _, _ = block_figures([60.0] * 5)
         parameters = characterise.model_parameters(ramp, delay, {"vos_mv": -0.35}, {"vn_mv": 0.083})
         wanted = {"v0": 13.8e-3, "slope": 27.56e3, "curvature": -6.7e5, "step_v": -7.2e-6,
@@ -69,6 +69,12 @@ class ParametersTest(unittest.TestCase):
         for name, value in wanted.items():
             with self.subTest(name=name):
                 self.assertAlmostEqual(parameters[name], value, delta=abs(value) * 1e-9)
+
+    def test_load_step_is_the_larger_in_either_order(self):
+        self.assertEqual(characterise.load_step(-7.2, 56.0), 56.0)
+        self.assertEqual(characterise.load_step(56.0, -7.2), 56.0)
+        self.assertEqual(characterise.load_step(-7.6, -7.64), -7.64)
+        self.assertEqual(characterise.load_step(-7.64, -7.6), -7.64)
 
     def test_offset_leaves_the_delay_at_the_model_slope(self):
         # 1 mV of offset is 40 ns of a 25 mV/us ramp

@@ -94,6 +94,13 @@ class RampStepTest(MeasureCase):
     def test_missing_threshold_fails(self):
         self.assertFails(case("ramp_step", [("set cmp_threshold = 0.6\n", "")]), "ramp_step_uv")
 
+    def test_one_comparator_gives_the_whole_step(self):
+        figures, log = run(case("ramp_step", [("set step_count = 15", "set step_count = 1")]))
+        self.assertAlmostEqual(figures.get("ramp_step_uv"), 112.5, delta=0.005, msg=log)
+
+    def test_missing_count_fails(self):
+        self.assertFails(case("ramp_step", [("set step_count = 15\n", "")]), "ramp_step_uv")
+
 
 class RampMemoryTest(MeasureCase):
     def start_levels(self, starts):

@@ -16,6 +16,9 @@ reset
 tran 4n 19u 0 4n
 set tripped = $curplot
 set cmp_threshold = 0.6
+set step_cmp = cmp1
+set step_count = 15
+set step_figure = ramp_step_uv
 .endc
 .include benches/measure/ramp_step.ngspice
 .end
