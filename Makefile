@@ -5,7 +5,7 @@ RTL   = rtl/rs_control_pkg.sv rtl/rs_gray_counter.sv rtl/rs_channel_latch.sv rtl
 MODEL = model/rs_model.sv
 CHECK = tb/rs_check_pkg.sv
 
-.PHONY: all rtl model layout logic-bench flow-bench test crossings trim-spread tolerance datasheet clean
+.PHONY: all rtl model layout channel-tt logic-bench flow-bench test crossings trim-spread tolerance datasheet clean
 
 all: rtl model layout
 
@@ -14,8 +14,11 @@ rtl: build/rtl/rs_control_cosim.vvp
 model: build/model/rs_sweep.vvp
 
 # drawn cells, one klayout.db script each
+# The PDK and a Python with the klayout module come from the environment, with the
+# places of the project's machines as defaults, and the layout scripts read PDK_ROOT.
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT
 LAYOUT = $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/rs_*.py))
 
 layout: $(LAYOUT)
@@ -43,6 +46,10 @@ build/test/rs_check_test.vvp: $(CHECK) tests/rs_check_test.sv
 build/test/rs_model_test.vvp: $(MODEL) tests/rs_model_test.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -s rs_model_test -o $@ $^
+
+# the channel deck at tt, built from a fresh clone
+channel-tt: all
+	signoff sim signoff/channel.toml channel --corner tt --out build/signoff/channel-tt
 
 # figures only on stdout, and a run that stops early fails
 logic-bench: build/tb/rs_control_tb.vvp
@@ -92,11 +99,19 @@ tolerance: all
 	  --corner tt,ss_cold,ff_hot
 
 # figures and plots of the datasheet, from the last `signoff run` of each configuration
-datasheet: layout
+# The plots run in a virtual environment of their own with the packages they import.
+DOC_PYTHON = build/venv/bin/python
+
+$(DOC_PYTHON): doc/requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q -r doc/requirements.txt
+	touch $@
+
+datasheet: layout $(DOC_PYTHON)
 	python3 doc/figures.py
-	/usr/bin/python3 doc/plots.py
+	$(DOC_PYTHON) doc/plots.py
 	for gds in $(LAYOUT); do \
-	  $(PYTHON_EXE) doc/layout_png.py $$gds doc/$$(basename $$gds .gds).png || exit 1; \
+	  $(DOC_PYTHON) doc/layout_png.py $$gds doc/$$(basename $$gds .gds).png || exit 1; \
 	done
 
 clean:

@@ -10,7 +10,7 @@ vddd vddd 0 {vddd}
 ibias biassrc 0 0.5u
 rbiaspar biassrc 0 100meg
 rbias biassrc vbc 10k
-xdiode vbc vbc vdda vdda sg13_lv_pmos w=4.2u l=8.4u ng=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u
+xdiode vbc vbc vdda vdda sg13_lv_pmos w=4.2u l=11u ng=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u
 cwire_vbc vbc 0 10f
 
 * The input rises and falls at 3.5 mV/ns through 100 k, about as fast as the

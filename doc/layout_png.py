@@ -1,4 +1,4 @@
-"""Render a drawn cell's GDS to a small PNG for the datasheet (run with $PYTHON_EXE)."""
+"""Render a drawn cell's GDS to a small PNG for the datasheet."""
 
 import os
 import sys

@@ -13,6 +13,10 @@ layers = {
     "via1": (19, 0), "m2": (10, 0), "m2pin": (10, 2), "via2": (29, 0), "m3": (30, 0),
     "m3pin": (30, 2), "psd": (14, 0), "nwell": (31, 0),
 }
+layers.update({
+    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0),
+    "topmetal1": (126, 0), "topmetal1pin": (126, 2), "topvia2": (133, 0), "topmetal2": (134, 0),
+})
 
 layout = db.Layout()
 layout.dbu = 0.001
