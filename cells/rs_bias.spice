@@ -8,7 +8,7 @@ xpdn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 * The first pmos is a common-gate stage with its gate at vss, so the pin stands
 * a gate-source voltage above vss and the reference line's charge, which reaches
 * vdda in power-down, settles through it apart from the mirror's gates.
-xopen openmid pd iref vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=1.36p ps=5.52u pd=8.68u
+xopen openmid pd iref vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=1.36p ps=4.76u pd=9.36u
 xopen2 refin pd openmid vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long and in series, so the stack cuts the leak with vdda across
 xrefdown refin pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
 
@@ -16,11 +16,13 @@ xrefdown refin pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 * The cascodes are 40 times denser in w/l than the mirror devices, so refin is
 * one gate-source voltage above vss (about 0.3 v at ss and 1.08 v), which leaves
 * room for the common-gate stage above it under the reference's compliance.
-xcasin refin refin dmid vss sg13_lv_nmos w=20u l=1u ng=4 as=3.8p ad=3.4p ps=27.8u pd=21.36u $ leaves about 0.1 v across xdiode
+xcasin refin refin dmid vss sg13_lv_nmos w=20u l=1u ng=4 as=3.8p ad=5.3p ps=21.52u pd=32.12u $ leaves about 0.1 v across xdiode
 xdiode dmid refin vss vss sg13_lv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 50 um2 for matching
 xmira drain refin vss vss sg13_lv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ repeated, not m=2, for two mismatch draws
 xmirb drain refin vss vss sg13_lv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as xmira
-xcasout cut refin drain vss sg13_lv_nmos w=40u l=1u ng=8 as=7.6p ad=6.8p ps=55.6u pd=42.72u $ twice xcasin at the same density
+xmirdummy1 vss vss vss vss sg13_lv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ row end, as the mirror devices
+xmirdummy2 vss vss vss vss sg13_lv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ row end, as the mirror devices
+xcasout cut refin drain vss sg13_lv_nmos w=40u l=1u ng=8 as=7.6p ad=9.1p ps=43.04u pd=53.64u $ twice xcasin at the same density
 xcut vbpc pdb cut vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ minimum l, opens the branch in power-down
 
 * comparator leg, a pmos diode of its own, so a comparator's trip never
@@ -32,8 +34,8 @@ xupv vbc pdb vdda vdda sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28
 
 * pmos diode with its own cascode, vbpc a resistor drop below vbp
 xdrop vbp vbpc vss rhigh w=0.5u l=27u $ about 80 mv at 1 ua, keeps the nmos mirror in saturation at ss and 1.08 v
-xcasp vbp vbpc middle vdda sg13_lv_pmos w=58u l=1u ng=58 as=11.32p ad=11.02p ps=26.64u pd=22.04u $ same density as the ramp cascodes
-xdiodep middle vbp vdda vdda sg13_lv_pmos w=7.07u l=8.33u ng=7 as=1.495p ad=1.495p ps=4.98u pd=4.98u $ 1u fingers as in the ramp, 250 na/um for l=4u at tt
+xcasp vbp vbpc middle vdda sg13_lv_pmos w=58u l=1u ng=58 as=11.32p ad=11.02p ps=82.64u pd=80.04u $ same density as the ramp cascodes
+xdiodep middle vbp vdda vdda sg13_lv_pmos w=7.07u l=8.33u ng=7 as=1.495p ad=1.495p ps=11.04u pd=11.04u $ 1u fingers as in the ramp, 250 na/um for l=4u at tt
 
 * power-down pull-ups and pull-downs
 xupp vbp pdb vdda vdda sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, little leak into vbp when on
@@ -54,9 +56,4 @@ xnorn2 kick sense vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 xkick vbp kick stack vss sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, limits the pull-down to a few ua
 xkickcut stack kick vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum l in series with the long device
 
-* wire loads, estimates
-cwire_dmid dmid vss 1f $ estimate
-cwire_refin refin vss 6f $ estimate, mirror and cascode gate line
-cwire_vbpc_int vbpc vss 3f $ estimate, cascode bias strap
-cwire_drainc drainc vss 1f $ estimate
 .ends rs_bias

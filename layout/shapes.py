@@ -43,6 +43,11 @@ def device(name, x, y, **params):
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
 
 
+def turned(name, x, y, **params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(1, False, x, y)))
+
+
 def via1(x, y):
     square("m1", x, y, 0.29)
     square("via1", x, y, 0.19)
