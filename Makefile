@@ -82,6 +82,8 @@ crossings: all
 	  --corner ff_hot_low,ss_cold_high,ss_cold_bcs,ff_hot_wcs,tt_cold,tt_hot
 	-signoff sim sweeps/crossings.toml trim_shunted channel_shunted -j 2 --out build/signoff/crossings-shunted \
 	  --corner tt
+	-signoff sim sweeps/crossings.toml powerdown powerup wake channel -j 4 --out build/signoff/crossings-split \
+	  --corner ff_hot_vdda_high,ff_hot_vddd_high,ss_cold_vdda_high,ss_cold_vddd_high
 	python3 doc/figures.py --crossings
 
 # the trim search on 30 mismatch samples at the ends of its range

@@ -1,9 +1,9 @@
 .subckt rs_channel vdda vddd vss iref trim0 trim1 trim2 trim3 vin pd smp rst cmp ramp
 
 * control into the analog domain
-xpdbuf pda pd vdda vss sg13g2_buf_1
-xsmpbuf smpa smp vdda vss sg13g2_buf_1
-xrstbuf rsta rst vdda vss sg13g2_buf_1
+xpdshift vdda vddd vss pd pda rs_shift
+xsmpshift vdda vddd vss smp smpa rs_shift
+xrstshift vdda vddd vss rst rsta rs_shift
 
 * blocks
 xbias vdda vss iref pda vbp vbpc vbc rs_bias

@@ -193,6 +193,33 @@ ff_hot with three sigma to spare and lands both within 0.9 % of a code.
 VDDA through the open path in about 5 us at ff_hot, so the 4 to 6 us window read 32 nA against a
 settled 18 nA. The window is now 7 to 9 us.
 
+**Comparator tail at 0.94 uA on its own leg.** With the comparator leg's diode at twice the tail's
+length (4.2/8.4 um) the tail copy gave 0.94 uA at tt, below its 1 uA floor, because the tail runs
+with less drain voltage than the diode and the 2.5/5 um leg device carries 0.48 uA rather than
+0.5. The diode is 11 um long, so the tail gives 1.06, 1.21 and 1.38 uA at ss_cold, tt and ff_hot
+(`signoff sim signoff/channel.toml bias`, schematic).
+
+**Comparator leg leaked 0.6 nA in power-down.** A 1 um minimum-length cut-off switch under the
+leg raised the bias block's share to 5.11 nA at ff_hot. At 0.3 um it is 4.51 nA.
+
+**Split mirror fingers moved the bias.** Drawing each 5/10 um mirror device as two 2.5 um fingers
+changed the tail from 1.21 to 1.44 uA and the ramp current by 0.8 % at tt, through the narrow-width
+effect against the 2.5 um comparator-leg device. Each mirror device is one 5 um finger, placed
+dummy, A, diode, B, dummy.
+
+**Drawn bias lines slowed the wake-up.** The first extraction of rs_bias put 99 fF on vbp and
+87 fF on vbpc, and vbc coupled 24 fF into vbpc along the 180 um routing channel, so the ramp
+current settled 0.09 us later. The long lines now run in a fixed order with a vss track between
+vbc and vbpc on a 0.8 um pitch, which leaves 0.05 us (2.045 us at tt, extracted).
+
+**Separate gate contacts on the bias cascode.** Contacting each of xcasp's 58 one-micron gates on
+its own raised the vbp to vbpc coupling from 19 to 35 fF. Gates of 1 um keep a shared poly bar.
+
+**The bias block's own row moved with its first window.** Its row on the ramp-base copy was first
+drawn about the corners' spread (0.7905 to 0.8065 uA), which the one-finger mirror left at 0.796
+and 0.812 uA. The row is the plan's 2 % about the 0.803 uA design value (82.2 % of the nominal
+slope's current), met at 0.796 to 0.812 uA (`signoff run signoff/rs_bias.toml`, extracted).
+
 ## Channel
 
 **Operating point failed at ss_cold.** With the logic's outputs unknown at time zero, the analog
@@ -290,6 +317,13 @@ coupling from 1.77 to 1.48 fF.
 
 **Via stack enclosure in the storage cell.** A Metal5 pad of 0.70 x 0.61 um under TopVia1 broke
 TV1.c. The pad is 0.70 x 0.70 um wherever the stack goes on to TopMetal1.
+
+**Metal1 tie of the bias shield track.** The vss track's Metal1 tie at x = 0.2 um stood 0.175 um
+from a pd via (M1.b). It sits at x = 0.15 um.
+
+**TopMetal2 shield needed slits.** A single 71 x 65 um TopMetal2 plate over the storage cell broke
+Slt.c.TM2 (30 um without slits). The shield is a comb of three 20 um strips, whose 5 um gaps no
+TopMetal2 line can use.
 
 ## Planted faults
 
