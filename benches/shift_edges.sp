@@ -3,6 +3,7 @@ level shifter: output edges into the pd, rst and smp lines
 .options method=gear reltol=1e-4
 .param vhigh=1.32 vlow=1.08
 .csparam vsupply={vdd}
+.csparam vlogic={vddd}
 .csparam vhigh={vhigh}
 .csparam vlow={vlow}
 
@@ -26,7 +27,7 @@ xpdload vdda pd rs_bench_pd_load
 xrstload vdda rst rs_bench_rst_load
 xsmpload smp rs_bench_smp_load
 
-.save v(pd) v(rst) v(smp) v(indrive)
+.save v(pd) v(rst) v(smp) v(inpd) v(inrst) v(insmp)
 
 .control
 set split_worst = 0
@@ -44,24 +45,28 @@ foreach case 0 1 2
   end
   if $case = 0
     let top = vsupply
+    let logic = vlogic
   else
     let top = vhigh
+    let logic = vlow
     if $case = 2
       let top = vlow
+      let logic = vhigh
     end
   end
   tran 2p 500n
   let low = 0.1*top
   let high = 0.9*top
   let middle = 0.5*top
-  meas tran in_rise when v(indrive)=0.1 rise=1
-  meas tran in_fall when v(indrive)=0.1 fall=1
+  let logic_middle = 0.5*logic
   let rise_edges = vector(3)
   let fall_edges = vector(3)
   let rise_delays = vector(3)
   let fall_delays = vector(3)
   let k = 0
   foreach line pd rst smp
+    meas tran in_rise when v(in$line)=logic_middle rise=1
+    meas tran in_fall when v(in$line)=logic_middle fall=1
     meas tran rise_lo when v($line)=low rise=1
     meas tran rise_hi when v($line)=high rise=1
     meas tran rise_mid when v($line)=middle rise=1

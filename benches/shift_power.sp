@@ -36,6 +36,8 @@ meas tran vddd_release_v find v(vddd) at=release
 meas tran low_vddd_up_v max v(outlow) from=15u to=25u
 meas tran assert when v(outlow)=half rise=1 td=25u
 meas tran vddd_assert_v find v(vddd) at=assert
+meas tran vddd_below when v(vddd)=0.3 fall=1
+let assert_lag_us = (assert - vddd_below)*1e6
 meas tran low_vddd_down_v min v(outlow) from=28u to=35u
 meas tran low_vddd_back_v max v(outlow) from=40u to=45u
 meas tran low_vdda_back_v max v(outlow) from=59u to=65u
@@ -57,7 +59,7 @@ let i_vddd_down_na = i_down*1e9
 let i_vddd_back_na = i_back*1e9
 let i_vdda_back_na = i_vdda_back*1e9
 let i_peak_ua = i_peak*1e6
-print low_vdda_alone_v vddd_release_v low_vddd_up_v vddd_assert_v low_vddd_down_v low_vddd_back_v low_vdda_back_v
+print low_vdda_alone_v vddd_release_v low_vddd_up_v vddd_assert_v assert_lag_us low_vddd_down_v low_vddd_back_v low_vdda_back_v
 print high_first_v high_vdda_back_v
 print i_vdda_alone_na i_vddd_up_na i_vddd_down_na i_vddd_back_na i_vdda_back_na i_peak_ua
 wrdata shift_power.txt v(vdda) v(vddd) v(outlow) v(outhigh) i(vcelllow)

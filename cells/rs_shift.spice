@@ -19,8 +19,8 @@ xoutp out outb vdda vdda sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68
 * out stays asserted whatever the pair powered up in. The weak pull-up's source
 * sits a diode drop below vdda, so it stays off with vddd 0.24 v below vdda,
 * where a pmos gated by vddd alone would leak several na at ff_hot.
-xshift shifted shifted vdda vdda sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ diode, cuts the pull-up's leak at the split to about 0.6 na at ff_hot
-xweak absent vddd shifted vdda sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 120 na at ss_cold with vddd at 0, short for little load on absent
+xshift vdda vdda shifted vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ nmos diode, cuts the pull-up's leak at the split to about 0.55 na at ff_hot and gives twice a pmos diode's pull-up at ss_cold
+xweak absent vddd shifted vdda sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 230 na at ss_cold with vddd at 0, short for little load on absent
 xsense absent vddd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
 xkeep absent present vdda vdda sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ restores absent to vdda, weak so that xsense releases it by 0.8 v of vddd at ss_cold
 xpresp present absent vdda vdda sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ l=0.3u for its off current

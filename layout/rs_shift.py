@@ -146,12 +146,11 @@ shared_gate(presn, presp, "absent")
 drains_joined(presn, presp, tracks["present"])
 via1(presp.right_strip, tracks["present"])
 
-# diode, its gate taken to its drain across the channel side
-_, shift = column(presp.right + gap, pmos=(0.3, 1.0))
-shift.left_to_rail()
+# nmos diode, gate and drain strapped up to the vdda rail where no pmos stands
+shift, _ = column(presp.right + gap, nmos=(0.3, 1.0))
 shift.side_pad()
-box("m1", shift.x - 0.01, y_ppad - 0.15, shift.right_strip + 0.08, y_ppad + 0.15)
-vline("m1", shift.right_strip, y_ppad, shift.y, 0.16)
+vline("m1", shift.left_strip, shift.top, y_npad, 0.16)
+box("m1", shift.pad - 0.15, y_npad - 0.15, shift.pad + 0.15, y_rail_high)
 
 # vddd sense and the weak pull-up from the diode
 sense, weak = column(shift.right + gap, nmos=(0.3, 0.13), pmos=(0.3, 2.0))
