@@ -11,7 +11,8 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 layers = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m1pin": (8, 2),
     "via1": (19, 0), "m2": (10, 0), "m2pin": (10, 2), "via2": (29, 0), "m3": (30, 0),
-    "m3pin": (30, 2), "psd": (14, 0), "nwell": (31, 0),
+    "m3pin": (30, 2), "psd": (14, 0), "nwell": (31, 0), "via3": (49, 0), "m4": (50, 0),
+    "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
 }
 
 layout = db.Layout()
@@ -55,12 +56,35 @@ def via2(x, y):
     square("m3", x, y, 0.38)
 
 
+def via3(x, y):
+    square("m3", x, y, 0.38)
+    square("via3", x, y, 0.19)
+    square("m4", x, y, 0.38)
+
+
+def via4(x, y):
+    square("m4", x, y, 0.38)
+    square("via4", x, y, 0.19)
+    square("m5", x, y, 0.38)
+
+
+# Metal5 to TopMetal1, padded for TV1.c and TM1.a
+def topvia1(x, y):
+    square("m5", x, y, 0.7)
+    square("topvia1", x, y, 0.42)
+    square("topmetal1", x, y, 1.64)
+
+
 def hline(layer, x0, x1, y, width=0.29):
     box(layer, x0, y - width / 2, x1, y + width / 2)
 
 
 def vline(layer, x, y0, y1, width):
     box(layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def label(layer, name, x, y):
+    top.shapes(index[layer]).insert(db.DText(name, db.DTrans(x, y)))
 
 
 def pin(layer, name, x, y):

@@ -22,7 +22,7 @@ specification's ranges that the sign-off corners leave out are in [Crossings](cr
 | cell | contents |
 |---|---|
 | rs_bias | a PMOS common-gate stage at the reference pin that also opens the path in power-down, a self-cascode 1:2 NMOS mirror into a PMOS diode (vbp) and a resistor drop to the cascode bias (vbpc), power-down switches, and a self-timed pull-down that helps vbp down at wake-up |
-| rs_ramp | cascoded PMOS base source and four binary trim branches, 16 cap_cmim units (40 pF), a 20 kohm rppd start resistor in the capacitor's bottom-plate return, and a 0.3/0.13 um NMOS reset switch with a dummy of its size for its charge |
+| rs_ramp | cascoded PMOS sources built from one 0.2/13.01 um unit (37 in the base branch, 1, 2, 4 and 8 in the binary trim branches), 16 cap_cmim units (40 pF), a 20 kohm rppd start resistor in the capacitor's bottom-plate return, and a 0.3/0.13 um NMOS reset switch with a dummy of its size for its charge |
 | rs_hold | a 0.3/0.13 um NMOS switch and one 61 x 61 um cap_cmim (5.6 pF), top plate on the hold node |
 | rs_preamp | PMOS pair 9/0.4 um in weak inversion with its wells on VDDA, a 4.2/4 um PMOS tail from vbp (1.05 uA), a 6/8 um NMOS mirror load |
 | rs_stage2 | NMOS common-source stage (2/2 um) with a minimum-length cut-off switch and a PMOS load from vbp (0.25 uA), then three inverters |
@@ -157,24 +157,28 @@ the supplies come up, once the reference line has charged to VDDA.
 
 ## Layout
 
-The comparator and the storage cell are drawn by klayout.db scripts in layout/ from the PDK's
-device cells and simulated from their extracted layouts. The preamp's input pair is a
-common-centroid array (ABBA over BAAB) of 2.25 um fingers with dummies at both row ends, its
-mirror load a 2 x 2 cross. The bias block and the ramp generator are not drawn, so the channel's
-area is not known yet. The ramp's 16 capacitor units alone hold 26,600 um2 of MIM (device area,
-not drawn).
+The comparator, the storage cell and the ramp generator are drawn by klayout.db scripts in
+layout/ from the PDK's device cells and simulated from their extracted layouts. The preamp's
+input pair is a common-centroid array (ABBA over BAAB) of 2.25 um fingers with dummies at both
+row ends, its mirror load a 2 x 2 cross. The ramp's 52 unit sources stand in one column in
+common-centroid order with a dummy at each end, and its 16 capacitor units are a 4 x 4 array
+inside a ring of 20 dummy units whose plates are tied to VSS. The bias block is not drawn, so the
+channel's area is not known yet.
 
 | cell | width x height (um) | area (um2) | source |
 |---|---|---|---|
 | rs_preamp | 19.12 x 25.53 | 488 | drawn layout |
 | rs_stage2 | 14.86 x 9.93 | 148 | drawn layout |
 | rs_hold | 68.9 x 62.2 | 4286 | drawn layout |
+| rs_ramp | 412.4 x 272.0 | 112178 | drawn layout |
 
 ![rs_preamp](rs_preamp.png)
 
 ![rs_stage2](rs_stage2.png)
 
 ![rs_hold](rs_hold.png)
+
+![rs_ramp](rs_ramp.png)
 
 ## Known limits
 

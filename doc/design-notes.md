@@ -193,6 +193,29 @@ ff_hot with three sigma to spare and lands both within 0.9 % of a code.
 VDDA through the open path in about 5 us at ff_hot, so the 4 to 6 us window read 32 nA against a
 settled 18 nA. The window is now 7 to 9 us.
 
+**Unit sources 1 um wide loaded vbp too heavily.** Units drawn in the diode's 1 um fingers
+need l = 55 um for 22 nA each, so code 1000 put about 2,500 um2 of gate on vbp, and the ramp
+current took 11.9 us to settle within 0.05 % at tt against 2.05 us with the former sources (bias
+bench, schematic). The unit is now 0.2/13.01 um, which puts 117 um2 on vbp at code 1000 and
+settles in 2.16 us at tt (extracted ramp).
+
+**Narrow units do not track the 1 um diode.** Against the bias block's PMOS diode in 1 um
+fingers, the 0.2 um units give -22.1 % at ss_cold and +31.7 % at ff_hot at code 1000, against
+-10.3 % and +11.7 % with the former sources, so the trim search ends at 1111 with -9.95 % and at
+0000 with +8.29 % (trim bench, extracted ramp). Units of 0.3 and 0.5 um still lose 7 % and 3 % at
+ss_cold against the diode, while their gate area on vbp grows with the square of the width. With
+the diode drawn as 47 of the same units in a trial copy of the bias block, tt trims to +0.89 % at
+1000, ss_cold to +0.18 % at 1101 with 4.19 % of range up, and ff_hot to -0.02 % at 0011 with
+7.48 % of range down (trim bench, schematic), and the wake-up takes 2.20 us at tt. The diode is
+to be redrawn from the unit in rs_bias (signoff/pending).
+
+**Ramp-alone curvature read a guessed load.** The first ramp-alone deck loaded the ramp with
+0.4 pF for 16 comparator inputs and read 0.21 to 0.29 LSB (extracted). The share of the ramp
+current that goes into the load bypasses the start resistor, so the bottom plates fall by
+I R Cp / C after release, with a time constant of R times the bottom-plate and load capacitance
+(about 20 ns here). A comparator input measured 11 fF with its held side above full scale, and
+the deck now loads the ramp with 176 fF: 0.046 to 0.071 LSB.
+
 ## Channel
 
 **Operating point failed at ss_cold.** With the logic's outputs unknown at time zero, the analog
@@ -290,6 +313,16 @@ coupling from 1.77 to 1.48 fF.
 
 **Via stack enclosure in the storage cell.** A Metal5 pad of 0.70 x 0.61 um under TopVia1 broke
 TV1.c. The pad is 0.70 x 0.70 um wherever the stack goes on to TopMetal1.
+
+**Metal1 pad and Metal3 notch in the ramp.** The first ramp layout broke M1.d at the cascodes'
+gate contact (a 0.26 x 0.29 um pad) and M3.b where two via pads 0.09 um apart sat on a 0.3 um
+jog. The pad is 0.38 x 0.33 um, and the jogs are drawn at the via pads' 0.38 um.
+
+**Long reset switch shorted the ramp to the bottom plates.** The planted fault's 10/2 um switch
+moved its drain column, and the ramp's Metal4 column with it, onto the bottom plates' Metal4
+column. That column now stands 1 um further out, clear of either switch, and the reset switch
+sits outside the switch row with its gate taken out beside its drain, so the fault resizes it in
+place.
 
 ## Planted faults
 
