@@ -123,7 +123,7 @@ class Fet:
         box("m1", self.x - 0.01, low, self.x + 0.29, high)
         return self.x + 0.14
 
-    # gate pad down or up to a channel track
+    # gate pad to a channel track
     def pad_to(self, track):
         x_pad = self.side_pad()
         if self.lower:
