@@ -35,7 +35,55 @@ xupv vbc pdb vdda vdda sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28
 * pmos diode with its own cascode, vbpc a resistor drop below vbp
 xdrop vbp vbpc vss rhigh w=0.5u l=27u $ about 80 mv at 1 ua, keeps the nmos mirror in saturation at ss and 1.08 v
 xcasp vbp vbpc middle vdda sg13_lv_pmos w=58u l=1u ng=58 as=11.32p ad=11.02p ps=82.64u pd=80.04u $ same density as the ramp cascodes
-xdiodep middle vbp vdda vdda sg13_lv_pmos w=7.07u l=8.33u ng=7 as=1.495p ad=1.495p ps=11.04u pd=11.04u $ 1u fingers as in the ramp, 250 na/um for l=4u at tt
+* 47 of the ramp's 0.2/13.01 um source units, repeated, so the ramp's
+* units track the diode over the corners
+xdiodep1 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep2 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep3 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep4 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep5 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep6 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep7 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep8 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep9 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep10 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep11 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep12 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep13 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep14 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep15 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep16 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep17 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep18 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep19 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep20 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep21 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep22 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep23 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep24 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep25 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep26 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep27 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep28 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep29 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep30 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep31 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep32 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep33 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep34 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep35 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep36 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep37 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep38 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep39 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep40 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep41 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep42 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep43 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep44 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep45 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep46 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep47 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
 
 * power-down pull-ups and pull-downs
 xupp vbp pdb vdda vdda sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, little leak into vbp when on
