@@ -5,7 +5,7 @@ RTL   = rtl/rs_control_pkg.sv rtl/rs_gray_counter.sv rtl/rs_channel_latch.sv rtl
 MODEL = model/rs_model.sv
 CHECK = tb/rs_check_pkg.sv
 
-.PHONY: all rtl model layout channel-tt logic-bench flow-bench test crossings trim-spread tolerance datasheet clean
+.PHONY: all rtl model layout floorplan channel-tt logic-bench flow-bench test crossings trim-spread tolerance datasheet clean
 
 all: rtl model layout
 
@@ -46,6 +46,17 @@ build/test/rs_check_test.vvp: $(CHECK) tests/rs_check_test.sv
 build/test/rs_model_test.vvp: $(MODEL) tests/rs_model_test.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -s rs_model_test -o $@ $^
+
+# the drawn cells and the routed control placed as one channel, for its area
+CONTROL_GDS = build/flow/results/ihp-sg13g2/rs_control/base/6_final.gds
+
+$(CONTROL_GDS):
+	flow/run.sh
+
+floorplan: $(LAYOUT) $(CONTROL_GDS)
+	$(PYTHON_EXE) layout/floorplan.py build/gds $(CONTROL_GDS) build/gds/rs_channel_floorplan.gds \
+	  > build/gds/floorplan.txt
+	cat build/gds/floorplan.txt
 
 # the channel deck at tt, built from a fresh clone
 channel-tt: all
@@ -109,12 +120,13 @@ $(DOC_PYTHON): doc/requirements.txt
 	build/venv/bin/pip install -q -r doc/requirements.txt
 	touch $@
 
-datasheet: layout $(DOC_PYTHON)
+datasheet: floorplan $(DOC_PYTHON)
 	python3 doc/figures.py
 	$(DOC_PYTHON) doc/plots.py
 	for gds in $(LAYOUT); do \
 	  $(DOC_PYTHON) doc/layout_png.py $$gds doc/$$(basename $$gds .gds).png || exit 1; \
 	done
+	$(DOC_PYTHON) doc/layout_png.py build/gds/rs_channel_floorplan.gds doc/rs_channel.png
 
 clean:
 	rm -rf build/rtl build/tb build/model build/test build/flow build/gds
