@@ -167,7 +167,9 @@ with its key on the list of open items (signoff/pending).
        and VDDA at 1.32 V the channel draws 771 nA in power-down.
      - blocks at a supply split
      - Level shifters into VDDA, and crossings with the supplies split both ways.
-     - not built yet (review-R6)
+     - rs_shift, three instances in rs_channel, and the split-supply crossings of `make
+       crossings` (powerdown, powerup, wake and channel decks with VDDA and VDDD 0.24 V
+       apart either way at ff_hot and ss_cold, doc/crossings.md)
    * - R7
      - After 96 clocks a 50 to 400 mV step at ss_cold leaves 0.18 LSB on the storage cell.
      - margin
@@ -179,7 +181,9 @@ with its key on the list of open items (signoff/pending).
      - margin, blocks the array
      - A bias leg of the comparators' own (vbc), and the ramp bench tripping the channel's
        own comparator.
-     - not built yet (review-R8)
+     - rs_bias's comparator leg (vbc), and the ramp bench, whose third run trips the channel's
+       own comparator and prints ramp_own_step_uv; the model takes the larger of that step
+       and a load's (tests/test_characterise.py, either order)
    * - R9
      - In the routed netlist a cmp edge in the skew where arm falls at the closing edge could
        set done while bit 9 kept its cleared 0, so full scale read as code 0 (read from the
@@ -224,19 +228,23 @@ with its key on the list of open items (signoff/pending).
        does not say that `make all` must precede a bench.
      - missing
      - A set-up that a fresh machine runs from the README.
-     - not built yet (review-R14)
+     - the Makefile exports PDK_ROOT, `make channel-tt` builds what it needs and runs the
+       channel deck at tt, and `make datasheet` installs its plotting packages in a virtual
+       environment of its own (doc/requirements.txt); the README gives the two commands
    * - R15
      - The schematic preamp pair is ng=2 and the mirror ng=1, while the layout draws four and
        two fingers.
      - margin
      - The drawn fingers and diffusions in the schematic.
-     - not built yet (review-R15)
+     - rs_preamp's schematic (pair ng=4, mirror ng=2 with the drawn diffusions), and the
+       drawn bias, ramp and shifter, whose schematics carry the drawn devices and dummies
    * - R16
      - The hold capacitor's top plate has nothing above it, so 1 fF from a logic line moves
        the held level by 0.55 LSB (by arithmetic).
      - margin
      - A TopMetal2 shield on vss, or a keep-out in the datasheet.
-     - not built yet (review-R16)
+     - a TopMetal2 comb on vss over the storage cell in layout/rs_hold.py, with the extracted
+       hold rows of rs_hold's own configuration and the channel's
    * - R17
      - The channel deck runs at reltol=1e-3, checked against the default at ff_hot only, while
        the agreement sat at its limit at ss_cold and ff_hot.
@@ -264,7 +272,9 @@ arithmetic only; nothing was simulated.
        low the channel draws about 5 uA.
      - blocks
      - pd and rst held asserted while VDDD is low.
-     - not built yet (review-C1, with the level shifters)
+     - rs_shift's VDDD detector; the powerup deck (VDDD rising 10 us after VDDA, row
+       pd_powerup) and rs_shift's power-sequence deck (shift_power), which drops VDDD and
+       VDDA in turn
    * - C2
      - Four binary trim pins cannot give both the 3 sigma range and 0.9 % at once: the step
        must be at least 2.02 %.
@@ -286,12 +296,14 @@ arithmetic only; nothing was simulated.
        ff_hot through the trim switch.
      - margin
      - TRIM[3:0] are static pins in the VDDA domain.
-     - datasheet, pins table; not built into a bench yet (review-C4)
+     - datasheet, pins table, and the split-supply crossings, where the trim pins stay
+       tied to VDDA while VDDD is 0.24 V apart
    * - C5
      - The vbc leg's gate load at equal lengths adds about 2 us of wake-up.
      - margin
      - The ratio set by length, and the bias budget raised to 2 uA.
-     - not built yet (review-C5, with the vbc leg)
+     - rs_bias's comparator leg: the 4.2/11 um diode gives the 4.2/4 um tail 2.75 times its
+       current by length (bias bench, i_tail_ua, and rs_preamp's tail_current row)
 
 Second review of the plan
 =========================

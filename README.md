@@ -9,25 +9,29 @@ moves is at most one code off. Full scale is 0 to 400 mV in 1024 counts of 16 ns
 run from 1.08 to 1.32 V over 0 to 70 C.
 
 ```
-              pd                    rst   TRIM[3:0]
-               |                     |      |
+                pd                  rst   TRIM[3:0] (VDDA)
+                 |                   |      |
  IREF ---> rs_bias ---vbp, vbpc---> rs_ramp ---ramp---+---> 15 more comparator inputs
-                                                      |
-                                                      v
- VIN ----> rs_hold ----vhold----------------------> rs_preamp ---> rs_stage2 ---cmp---+
-              |                                                                       |
-             smp                                                                      v
- clk, rst_n, en, start --------------------------------------------------------> rs_control
-                                                      pd, smp, rst, CODE[9:0], OVF, VALID, READY
+              |                                       |
+              +---vbc-----------------------+         v
+                                            +---> rs_preamp ---> rs_stage2 ---cmp---+
+ VIN ----> rs_hold ----vhold----------------------------^                            |
+              |                                                                     |
+             smp       pd, smp, rst <--- 3 x rs_shift (VDDD to VDDA) <---+          v
+ clk, rst_n, en, start ------------------------------------------> rs_control (VDDD)
+                                                        CODE[9:0], OVF, VALID, READY
 ```
 
-rs_bias mirrors the reference into the ramp's cascoded PMOS source and the comparator's bias.
+rs_bias mirrors the reference into the ramp's cascoded PMOS source (vbp, vbpc) and, on a leg of
+its own, into the comparator's bias (vbc), so a comparator's trip never reaches the ramp's gate.
 rs_ramp charges 40 pF of MIM from a start level set by the ramp current through a resistor, and
-its four trim pins set the slope. rs_hold samples VIN on 5.6 pF of MIM while smp is high. The
-comparator (rs_preamp and rs_stage2) trips when the ramp passes the held level, and rs_control
-latches the Gray count on that edge, reports the binary code, and sequences wake-up, tracking,
-ramp reset and overflow. Buffers on VDDA take pd, smp and rst to the analog blocks, and one on
-VDDD returns cmp.
+its four static trim pins, tied in the VDDA domain, set the slope. rs_hold samples VIN on 5.6 pF
+of MIM while smp is high. The comparator (rs_preamp and rs_stage2) trips when the ramp passes
+the held level, and rs_control latches the Gray count on that edge, reports the binary code, and
+sequences wake-up, tracking, ramp reset and overflow. Three level shifters (rs_shift) take pd,
+smp and rst from VDDD into VDDA and hold pd and rst asserted while VDDD is down, so the two
+supplies are independent, and a kit buffer on VDDD returns cmp. Every analog block is drawn by a
+klayout.db script and simulated from its extracted layout.
 
 ## Results
 
@@ -94,17 +98,32 @@ its Python module at $PYTHON_EXE, Magic and netgen, GNU make and Python 3. `sign
 project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failure stands on the list of open items, signoff/pending.
 
+## Set-up
+
+With the tools above installed and PDK_ROOT, PYTHON_EXE and FLOW_HOME set (their defaults are
+/opt/pdk, /opt/eda/bin/python3 and /opt/orfs/flow), a fresh clone needs two commands and no other
+step. Each builds what it needs first.
+
+| command | does | time |
+|---|---|---|
+| `make channel-tt` | builds the control logic, the model's sweep and the drawn cells, and runs the channel deck at tt with every analog block extracted from its layout | CHANNEL_TT_TIME |
+| `make test` | builds the test programs and runs the project's own tests (the test command) | about 1 minute |
+
+`make datasheet` installs the packages its plots import (doc/requirements.txt) into a virtual
+environment under build/, which needs the Python package index once.
+
 ## Use
 
 | command | does |
 |---|---|
-| `make all` | builds the control logic for d_cosim and the model's sweep |
+| `make all` | builds the control logic for d_cosim, the model's sweep and the drawn cells' GDS |
 | `make test` | runs the project's own tests (the test command) |
 | `signoff sim signoff/channel.toml BENCH --corner tt` | runs one testbench at one corner |
 | `signoff run signoff/channel.toml` | runs every check of the channel |
 | `.ci/run` | builds everything from source, runs the tests, signs off every configuration and prints its wall and CPU time |
 | `make crossings` | runs the blocks' short testbenches at the crossings of the ranges, and the trim search and channel deck with the reference behind 20 Mohm, and writes doc/crossings.md |
 | `make trim-spread` | runs the trim search on 30 mismatch samples at ss_cold and ff_hot and writes doc/trim-spread.md |
+| `make floorplan` | places the drawn cells and the routed control as one channel and prints its area |
 | `make datasheet` | writes doc/figures.md and the datasheet's plots from the last sign-off runs |
 | `make -s logic-bench` | runs the logic's self-checking testbench in Icarus |
 | `make -s flow-bench` | takes the control logic through the OpenROAD flow, times it and runs the routed netlist at gate level |

@@ -322,6 +322,35 @@ deck now stops at 18 us, 0.7 us after its last read (the settled conversion's co
 ss_cold, 17.3 us), not 20 us. A first cut at 17.2 us was made from the last ramp read alone and
 lost that edge at ss_cold in a clean-clone CI run.
 
+## Level shifters
+
+**A pull-up gated by VDDD alone leaked.** The detector's first pull-up, a PMOS from VDDA gated by
+VDDD, leaked 3 to 13 nA at ff_hot with VDDD 0.24 V below VDDA, and stacks of two or three 0.3/2 um
+devices 4 to 7 nA. Its source now sits one NMOS diode below VDDA, which leaves about 0.55 nA
+(shift_alone, extracted).
+
+**A PMOS diode asserted late at ss_cold.** With the pull-up's source a PMOS diode below VDDA, a
+falling VDDD asserted out only at 0.13 V, 0.31 us late, since the diode leaves little headroom at
+1.08 V. An NMOS diode doubles the pull-up (0.18 V, 0.22 us late).
+
+**A slow pair.** With 0.3/1 um pair devices the pd line fell 1.75 ns after the input at ss_cold,
+with a 0.56 ns edge. At l = 0.5 um it is 1.04 ns and 0.41 ns (schematic).
+
+**Static current summed wrongly.** The first shifter deck read VDDD's current with the wrong sign,
+and the load's own leakage counted in VDDA because the load shared the cell's supply. Each supply
+pin of the cell has an ammeter of its own.
+
+**The shifters draw microamperes while VDDD rises.** With VDDD rising 10 us after VDDA the
+channel drew 17.7 uA in the worst 1 us window at ff_hot (powerup deck, extracted shifters).
+Three currents add up to it: in the smp shifter, whose input is low in power-down, xresetn pulls
+latch low while the detector still forces outb low, and the pair fights it (7.9 uA at VDDD
+0.53 V); in every shifter the detector's keeper fights its VDDD-gated pull-down (3.6 uA each near
+0.46 V); and after the release the pull-up and pull-down overlap (235 nA each, down to 25 nA at
+0.79 V). A PMOS header on the pair, gated by a full-swing copy of absent, with a keeper fed
+through a VDDD-gated device, still drew 0.6 and 4.0 uA at ff_hot and 5.2 uA at ss_cold, and left
+the pair's latch node charged at ss_cold, so it resolved wrong at release (schematic, one
+shifter). Both pair nodes must be held in a known state while VDDD is down.
+
 ## Layout
 
 **Off-grid contacts in the preamp.** Contact positions along the poly buses were computed by
