@@ -1,6 +1,6 @@
 import sys
 
-from shapes import box, device, hline, pin, square, start, turned, via1, vline, write
+from shapes import box, device, hline, pin, square, start, turned, via1, via2, vline, write
 
 start("rs_bias")
 
@@ -82,6 +82,59 @@ def channel(net, x, y_from, tracks, nmos):
         square("via2", x, y_track, 0.19)
 
 
+class Units:
+    # The ramp's 0.2/13.01 um unit is turned a quarter so its gate stands across the
+    # row, and strapped as in the ramp's column: drain and gate pad run on Metal1 to
+    # a Metal2 bar each. A dummy stands at each end.
+    length = 13.01
+    span = length + 0.74
+    pitch = 1.2
+
+    def __init__(self, x, count, drain, gate):
+        self.x, self.drain, self.gate = x, drain, gate
+        self.unit_x = [x + 0.13 + self.pitch * k for k in range(count + 2)]
+        self.inner = self.unit_x[1:-1]
+        self.right = self.unit_x[-1] + 0.8
+        self.finger = self.span
+        self.drops = {drain: [self.inner[k] + 0.99 for k in (7, 23, 39)],
+                      gate: [self.inner[k] + 0.99 for k in (8, 24, 40)]}
+
+    def points(self):
+        return [(net, x) for net, xs in self.drops.items() for x in xs]
+
+    def draw(self, edge, rail, tracks):
+        y_top = edge + self.span
+        y_pad = y_top - self.length - 0.02
+        bars = {self.drain: edge - 0.66, self.gate: edge - 1.26}
+        for x in self.unit_x:
+            turned("pmos", x, y_top, 3, w="0.2u", l=f"{self.length:g}u", ng="1")
+            box("poly", x + 0.40, y_pad - 0.15, x + 0.80, y_pad + 0.15)
+            square("cont", x + 0.63, y_pad, 0.16)
+
+        # dummies, every terminal on one plate up to the vdda bar
+        for x in (self.unit_x[0], self.unit_x[-1]):
+            box("m1", x + 0.02, edge + 0.07, x + 0.76, y_top - 0.07)
+
+        # drains and gates down to their bars
+        for x in self.inner:
+            box("m1", x + 0.50, bars[self.gate] - 0.145, x + 0.76, y_pad + 0.13)
+            via1(x + 0.63, bars[self.gate])
+            box("m1", x + 0.02, bars[self.drain] - 0.145, x + 0.28, edge + 0.23)
+            via1(x + 0.15, bars[self.drain])
+        hline("m2", self.inner[0], self.inner[-1] + 0.3, bars[self.drain])
+        hline("m2", self.inner[0] + 0.48, self.inner[-1] + 0.78, bars[self.gate])
+
+        # bars to their channel tracks on metal3
+        for net, xs in self.drops.items():
+            for x in xs:
+                via2(x, bars[net])
+                vline("m3", x, tracks[net], bars[net], 0.29)
+                via2(x, tracks[net])
+
+        # sources under a vdda bar joined to the tap row
+        box("m1", self.unit_x[0] + 0.02, y_top - 0.25, self.unit_x[-1] + 0.76, rail)
+
+
 def row(kind, specs, x):
     fets = []
     for l, finger, strips, gates in specs:
@@ -132,12 +185,15 @@ pmos_specs = [
     (4, 0.3, ["vdda", "sense"], "vbp"),
     (1, 0.3, ["vdda", "vbp"], "pdb"),
     (1, 0.3, ["vdda", "vbpc"], "pdb"),
-    (8.33, 1.01, ["vdda", "middle"] * 4, "vbp"),
+]
+cascode_specs = [
     (1, 1, ["middle", "vbp"] * 29 + ["middle"], "vbpc"),
     (1, 0.3, ["vdda", "vbc"], "pdb"),
     (11, 4.2, ["vdda", "vbc"], "vbc"),
 ]
 pmos_fets = row("pmos", pmos_specs, 0.0)
+diode = Units(pmos_fets[-1].right + 0.6, 47, "middle", "vbp")
+pmos_fets += [diode] + row("pmos", cascode_specs, diode.right)
 
 # channel tracks
 # Short nets share the lower levels. The long lines run above them in a fixed

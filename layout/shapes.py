@@ -48,9 +48,9 @@ def device(name, x, y, **params):
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
 
 
-def turned(name, x, y, **params):
+def turned(name, x, y, quarters=1, **params):
     cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(1, False, x, y)))
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(quarters, False, x, y)))
 
 
 def via1(x, y):
