@@ -243,6 +243,17 @@ I R Cp / C after release, with a time constant of R times the bottom-plate and l
 (about 20 ns here). A comparator input measured 11 fF with its held side above full scale, and
 the deck now loads the ramp with 176 fF: 0.046 to 0.071 LSB.
 
+**A whole number of diode units moved the bias block's row.** Drawn as 47 of the ramp's units,
+the PMOS diode gives the ramp-base copy 0.8156, 0.8013 and 0.8192 uA at tt, ss_cold and ff_hot
+(extracted and schematic alike), so the row drawn 2 % about the former 0.803 uA missed at ff_hot
+by 0.0002 uA. 48 units would leave ss_cold at 0.785 uA and cost a trim step there. The row is
+now 2 % about 0.816 uA, the tt value of the 47-unit diode on which the trim search centres, the
+plan's 2 % over the corners held about the new design value.
+
+**The unit diode slowed the wake-up.** The 47 units put 122 um2 of gate on vbp against 59 um2,
+and the ramp current settles within 0.05 % in 2.24, 2.15 and 2.41 us at tt, ss_cold and ff_hot
+against 2.16, 2.08 and 2.31 us (bias bench, extracted bias and ramp).
+
 ## Channel
 
 **Operating point failed at ss_cold.** With the logic's outputs unknown at time zero, the analog
