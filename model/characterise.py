@@ -14,6 +14,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from typing import Optional
 from pathlib import Path
@@ -351,16 +352,25 @@ def main():
     arguments = parser.parse_args()
     try:
         corner = Corner()
-        if arguments.figure == "model":
-            (value,) = require(corner.run("trim"), ["trim_code"], "trim")
-            trim_code = trim_code_of(value)
-        else:
-            trim_code = CHANNEL_TRIM
-        ramp = corner.run("ramp", parameters={"trim_code": trim_code})
-        (slope_mv_us,) = require(ramp, ["ramp_slope_mv_us"], "ramp")
-        delay = corner.run("delay", parameters={"slope_mv_us": slope_mv_us})
-        offset = corner.run("offset")
-        noise = corner.run("noise")
+
+        # The decks that need no other deck's figure run beside the trim, ramp and
+        # delay chain, each ngspice on one thread, to shorten the corner's run.
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            offset_job = pool.submit(corner.run, "offset")
+            noise_job = pool.submit(corner.run, "noise")
+            channel_job = (pool.submit(corner.run, "channel", 40)
+                           if arguments.figure == "agree" else None)
+            if arguments.figure == "model":
+                (value,) = require(corner.run("trim"), ["trim_code"], "trim")
+                trim_code = trim_code_of(value)
+            else:
+                trim_code = CHANNEL_TRIM
+            ramp = corner.run("ramp", parameters={"trim_code": trim_code})
+            (slope_mv_us,) = require(ramp, ["ramp_slope_mv_us"], "ramp")
+            delay = corner.run("delay", parameters={"slope_mv_us": slope_mv_us})
+            offset = offset_job.result()
+            noise = noise_job.result()
+            channel = channel_job.result() if channel_job else None
         parameters = model_parameters(ramp, delay, offset, noise)
         for name, value in parameters.items():
             print(f"# {name} {value:.6g}")
@@ -383,7 +393,6 @@ def main():
             print(f"code_50_minus_3sigma = {codes.code_bottom}")
             print(f"codes_above_start = {codes.above_start}")
         else:
-            channel = corner.run("channel", minutes=40)
             code_lo, code_hi, v_lo, v_hi = require(
                 channel, ["code_lo", "code_hi", "v_lo_mv", "v_hi_mv"], "channel")
             pairs = sweep_pairs(run_model(corner.folder / "sweep_spread", parameters,
