@@ -44,7 +44,7 @@ xbase34 source vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.10
 xbase35 source vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
 xbase36 source vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
 xbase37 source vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
-xcascode ramp vbpc source vdda sg13_lv_pmos w=49u l=1u ng=49 as=9.46p ad=9.46p ps=20.92u pd=20.92u $ same density as the bias cascode
+xcascode ramp vbpc source vdda sg13_lv_pmos w=49u l=1u ng=49 as=9.46p ad=9.46p ps=68.92u pd=68.92u $ same density as the bias cascode
 
 * Each trim branch has its own units, switched at their gates: a transmission
 * gate takes them to vbp when on, a pull-up to vdda when off. Nothing switches in
@@ -65,7 +65,7 @@ xpassp1 gate1 trimb1 vbp vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102
 xoff1 gate1 trim1 vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds an off source at vdda
 xtrim1_1 source1 gate1 vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
 xtrim1_2 source1 gate1 vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
-xcascode1 ramp vbpc source1 vdda sg13_lv_pmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=0.76u $ same density as the base cascode
+xcascode1 ramp vbpc source1 vdda sg13_lv_pmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ same density as the base cascode
 * trim2, 4 units
 xinvp2 trimb2 trim2 vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ l=0.5u for its off current
 xinvn2 trimb2 trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
@@ -76,7 +76,7 @@ xtrim2_1 source2 gate2 vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=
 xtrim2_2 source2 gate2 vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
 xtrim2_3 source2 gate2 vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
 xtrim2_4 source2 gate2 vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
-xcascode2 ramp vbpc source2 vdda sg13_lv_pmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=6.12u pd=1.52u $ same density as the base cascode
+xcascode2 ramp vbpc source2 vdda sg13_lv_pmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ same density as the base cascode
 * trim3, 8 units
 xinvp3 trimb3 trim3 vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ l=0.5u for its off current
 xinvn3 trimb3 trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
@@ -91,7 +91,7 @@ xtrim3_5 source3 gate3 vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=
 xtrim3_6 source3 gate3 vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
 xtrim3_7 source3 gate3 vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
 xtrim3_8 source3 gate3 vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
-xcascode3 ramp vbpc source3 vdda sg13_lv_pmos w=8u l=1u ng=8 as=1.82p ad=1.52p ps=7.64u pd=3.04u $ same density as the base cascode
+xcascode3 ramp vbpc source3 vdda sg13_lv_pmos w=8u l=1u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u $ same density as the base cascode
 
 * dummy units at the two ends of the source column
 xunitdummy1 vdda vdda vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u
@@ -144,9 +144,14 @@ xstart bottom vss vss rppd w=1u l=75u $ 20 kohm: a start near 18 mv at ff_hot ke
 xreset ramp rst bottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow, as its off leak bends the ramp at ff and 70 c, and still empties 40 pf in 0.1 us
 
 * The reset switch's channel charge lands on the ramp and bottom plates together
-* and drains through the start resistor over several counts. A dummy of the same
-* size on the bottom plates, turned on as the switch turns off, takes it back.
+* and drains through the start resistor over several counts. A dummy on the
+* bottom plates, turned on as the switch turns off, takes it back.
+* The dummy is 0.06 um wider than the switch, and its surplus charge cancels the
+* release step of the bottom plates. After release the load's share of the ramp
+* current no longer passes the start resistor, and the plates' 0.26 pf to the
+* substrate slows that step to about 11 ns, which left the first count 0.1 lsb
+* below the line at ff_hot.
 xrstinvp rstb rst vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrstinvn rstb rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xresetdummy bottom rstb bottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as the reset switch
+xresetdummy bottom rstb bottom vss sg13_lv_nmos w=0.36u l=0.13u ng=1 as=0.1224p ad=0.1224p ps=1.4u pd=1.4u
 .ends rs_ramp

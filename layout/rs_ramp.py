@@ -162,8 +162,10 @@ x_strip = 300.0
 x_tap = 273.0
 
 # reset inverter and the reset switch's charge dummy
+# The dummy is wider than the switch, so it also cancels the release step of the
+# bottom plates.
 x_rst, x_rstb, right = inverter(x_strip, 0.3, 0.13, 0.3, 0.13)
-dummy = Fet("nmos", right + gap, 0.3, 0.13)
+dummy = Fet("nmos", right + gap, 0.36, 0.13)
 x_dummy_gate = dummy.pad_to(tracks["inverse"])
 hline("m2", x_rstb - 0.145, x_dummy_gate + 0.145, tracks["inverse"])
 dummy.to_line(dummy.left_strip)
