@@ -5,7 +5,7 @@ RTL   = rtl/rs_control_pkg.sv rtl/rs_gray_counter.sv rtl/rs_channel_latch.sv rtl
 MODEL = model/rs_model.sv
 CHECK = tb/rs_check_pkg.sv
 
-.PHONY: all rtl model layout floorplan channel-tt logic-bench flow-bench test crossings trim-spread tolerance datasheet clean
+.PHONY: all rtl model layout floorplan channel-tt logic-bench flow-bench test crossings supply-crossings trim-spread tolerance datasheet clean
 
 all: rtl model layout
 
@@ -93,9 +93,14 @@ crossings: all
 	  --corner ff_hot_low,ss_cold_high,ss_cold_bcs,ff_hot_wcs,tt_cold,tt_hot
 	-signoff sim sweeps/crossings.toml trim_shunted channel_shunted -j 2 --out build/signoff/crossings-shunted \
 	  --corner tt
+	python3 doc/figures.py --crossings
+
+# the two supplies 0.24 V apart either way at ff_hot and ss_cold, for the power-down and main
+# function rows, recorded in doc/supply-crossings.md
+supply-crossings: all
 	-signoff sim sweeps/crossings.toml powerdown powerup wake channel -j 4 --out build/signoff/crossings-split \
 	  --corner ff_hot_vdda_high,ff_hot_vddd_high,ss_cold_vdda_high,ss_cold_vddd_high
-	python3 doc/figures.py --crossings
+	python3 doc/figures.py --supply-crossings
 
 # the trim search on 30 mismatch samples at the ends of its range
 trim-spread: all

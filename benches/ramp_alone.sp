@@ -13,7 +13,54 @@ xmirb drain iref 0 0 sg13_lv_nmos w=5u l=10u ng=1 mm_ok=0 as=1.7p ad=1.7p ps=10.
 xcasout vbpc iref drain 0 sg13_lv_nmos w=40u l=1u ng=8 mm_ok=0 as=7.6p ad=6.8p ps=55.6u pd=42.72u
 xdrop vbp vbpc 0 rhigh w=0.5u l=27u
 xcasp vbp vbpc middle vdda sg13_lv_pmos w=58u l=1u ng=58 mm_ok=0 as=11.32p ad=11.02p ps=26.64u pd=22.04u
-xdiodep middle vbp vdda vdda sg13_lv_pmos w=7.07u l=8.33u ng=7 mm_ok=0 as=1.495p ad=1.495p ps=4.98u pd=4.98u
+* diode of 47 of the ramp's source units
+xdiodep1 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep2 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep3 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep4 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep5 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep6 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep7 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep8 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep9 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep10 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep11 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep12 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep13 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep14 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep15 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep16 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep17 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep18 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep19 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep20 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep21 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep22 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep23 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep24 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep25 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep26 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep27 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep28 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep29 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep30 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep31 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep32 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep33 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep34 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep35 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep36 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep37 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep38 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep39 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep40 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep41 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep42 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep43 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep44 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep45 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep46 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
+xdiodep47 middle vbp vdda vdda sg13_lv_pmos w=0.2u l=13.01u ng=1 mm_ok=0 as=0.104p ad=0.104p ps=1.34u pd=1.34u
 cwire_vbp vbp 0 25f
 cwire_vbpc vbpc 0 10f
 

@@ -21,12 +21,13 @@ specification's ranges that the sign-off corners leave out are in [Crossings](cr
 
 | cell | contents |
 |---|---|
-| rs_bias | a PMOS common-gate stage at the reference pin that also opens the path in power-down, a self-cascode 1:2 NMOS mirror into a PMOS diode (vbp) and a resistor drop to the cascode bias (vbpc), power-down switches, and a self-timed pull-down that helps vbp down at wake-up |
-| rs_ramp | cascoded PMOS sources built from one 0.2/13.01 um unit (37 in the base branch, 1, 2, 4 and 8 in the binary trim branches), 16 cap_cmim units (40 pF), a 20 kohm rppd start resistor in the capacitor's bottom-plate return, and a 0.3/0.13 um NMOS reset switch with a dummy of its size for its charge |
-| rs_hold | a 0.3/0.13 um NMOS switch and one 61 x 61 um cap_cmim (5.6 pF), top plate on the hold node |
-| rs_preamp | PMOS pair 9/0.4 um in weak inversion with its wells on VDDA, a 4.2/4 um PMOS tail from vbp (1.05 uA), a 6/8 um NMOS mirror load |
-| rs_stage2 | NMOS common-source stage (2/2 um) with a minimum-length cut-off switch and a PMOS load from vbp (0.25 uA), then three inverters |
-| rs_channel | the analog top: the five blocks, kit buffers that bring pd, smp and rst onto VDDA, and a kit buffer on VDDD for cmp |
+| rs_bias | a PMOS common-gate stage at the reference pin that also opens the path in power-down, a self-cascode 1:2 NMOS mirror (5/10 um devices, common-centroid with dummies) into a PMOS diode of 47 of the ramp's source units (vbp) with a resistor drop to the cascode bias (vbpc), a comparator leg of its own into a 4.2/11 um PMOS diode (vbc), power-down switches, and a self-timed pull-down that helps vbp down at wake-up |
+| rs_ramp | 52 repeated 0.2/13.01 um PMOS source units in one common-centroid column with dummies (base 37 units, trims of 1, 2, 4 and 8), cascoded, into 16 cap_cmim units (40 pF) inside a ring of 20 dummy units, a 20 kohm rppd start resistor in the capacitor's bottom-plate return, and a 0.3/0.13 um NMOS reset switch with a dummy of its size for its charge |
+| rs_hold | a 0.3/0.13 um NMOS switch and one 61 x 61 um cap_cmim (5.6 pF), top plate on the hold node, under a TopMetal2 comb on vss |
+| rs_preamp | PMOS pair 9/0.4 um (four 2.25 um fingers each, ABBA over BAAB) in weak inversion with its wells on VDDA, a 4.2/4 um PMOS tail from vbc (1.2 uA at tt), a 6/8 um NMOS mirror load in two fingers |
+| rs_stage2 | NMOS common-source stage (2/2 um) with a minimum-length cut-off switch and a 1/4 um PMOS load from vbc (0.25 uA), then three inverters |
+| rs_shift | level shifter from VDDD into VDDA: an inverter on VDDD, minimum NMOS pull-downs under a cross-coupled PMOS pair on VDDA, an output inverter, and a detector that holds the output asserted while VDDD is down |
+| rs_channel | the analog top: the blocks above, three rs_shift for pd, smp and rst, and a kit buffer on VDDD for cmp |
 | rs_control | conversion control in synthesisable SystemVerilog, mapped to sg13g2_stdcell by the stock OpenROAD flow |
 
 ## Pins
@@ -34,10 +35,10 @@ specification's ranges that the sign-off corners leave out are in [Crossings](cr
 | pin | direction | domain | function |
 |---|---|---|---|
 | vdda | supply | | analog supply, 1.08 to 1.32 V |
-| vddd | supply | | logic supply, moved with vdda |
+| vddd | supply | | logic supply, 1.08 to 1.32 V, independent of vdda |
 | vss | supply | | ground |
 | iref | input | VDDA | 500 nA reference current, sourced into the pin from VDDA; in power-down the path is open and the pin rises to VDDA |
-| trim0 to trim3 | input | VDDA | static slope trim, trim3 the most significant, 1000 nominal |
+| trim0 to trim3 | input | VDDA | static slope trim, trim3 the most significant, 1000 nominal; tied to vdda or vss, never driven from VDDD |
 | vin | input | analog | held input, 50 to 400 mV |
 | ramp | output | analog | the ramp, for the channels that share it |
 | clk | input | VDDD | 62.5 MHz count clock |

@@ -254,6 +254,20 @@ plan's 2 % over the corners held about the new design value.
 and the ramp current settles within 0.05 % in 2.24, 2.15 and 2.41 us at tt, ss_cold and ff_hot
 against 2.16, 2.08 and 2.31 us (bias bench, extracted bias and ramp).
 
+**The ramp's release step set its curvature at ff_hot.** With the unit sources the extracted
+ramp read 0.103 LSB at ff_hot, with its worst point at the first count, 16 ns after release,
+where the schematic's worst was the end of the window (0.087). After release the load's share of
+the ramp current stops flowing through the start resistor, so the bottom plates step down by
+about 0.4 LSB, and their 0.26 pF to the substrate, which only the extraction has, slows that step
+from 6 to 11 ns. The drain junctions on the ramp node, first suspected, moved the figure by less
+than 0.001 LSB. The reset dummy is 0.36 um wide, so its extra charge at release cancels the
+step: 0.023, 0.015 and 0.075 LSB at tt, ss_cold and ff_hot (ramp bench, extracted ramp). At
+0.4 um it over-corrected the lighter ramp-alone load at tt and ss_cold.
+
+**A fault patch taken from a working diff.** The reset-switch fault was first remade from a diff
+against the last commit, which pulled in design edits, and did not apply. It is made from a copy
+with the fault alone applied.
+
 ## Channel
 
 **Operating point failed at ss_cold.** With the logic's outputs unknown at time zero, the analog
@@ -361,6 +375,18 @@ latch low while the detector still forces outb low, and the pair fights it (7.9 
 through a VDDD-gated device, still drew 0.6 and 4.0 uA at ff_hot and 5.2 uA at ss_cold, and left
 the pair's latch node charged at ss_cold, so it resolved wrong at release (schematic, one
 shifter). Both pair nodes must be held in a known state while VDDD is down.
+
+**A third design came within three times the budget.** Gating xresetn with present, a detector
+fed from the diode through a minimum present inverter, and a pull-up chain of four 0.15/20 um
+devices brought one shifter's worst 1 us window to 74 and 33 nA at ff_hot with its input low and
+high, and 33 and 2.4 nA at ss_cold (schematic), about 150 nA for the channel by estimate. The
+pair still spends about 35 fC at its flip while present rises over 20 ns, the present inverter
+conducts while absent sags, and the pull-up is some 20 times stronger at ff_hot than at ss_cold.
+It released only at 1.03 V of VDDD at ss_cold and asserted 1.55 us after VDDD dropped, so it was
+not drawn, and the row stays open. Gating xresetn removes the fight only if the release comes
+above the pair's flip at every corner, and in this kit long devices have lower thresholds and
+tunnel through the gate (an NMOS leaks about 7 nA/um2 at 1.32 V and 70 C), so weak devices must
+be short and stacked.
 
 ## Layout
 
