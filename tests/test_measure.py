@@ -306,14 +306,19 @@ class HoldTrackTest(MeasureCase):
 
 class DeckTest(unittest.TestCase):
     def test_decks_include_their_scripts_after_the_simulation(self):
-        for deck, scripts in (("ramp", ["ramp_step", "ramp_fit"]),
+        for deck, scripts in (("ramp", ["ramp_step", "ramp_step", "ramp_fit"]),
                               ("delay", ["delay_levels", "q_ramp", "output_edges", "supply_current"]), ("offset", ["offset"]),
                               ("hold", ["hold_track"]), ("ramp_memory", ["ramp_memory"])):
             lines = (ROOT / "benches" / f"{deck}.sp").read_text().splitlines()
             tail = lines[lines.index(".endc") + 1:]
-            wanted = [f".include benches/measure/{name}.ngspice" for name in scripts] + [".end"]
+            wanted = [f".include benches/measure/{name}.ngspice" for name in scripts]
+            # between two uses of one script a control block may only set its variables
+            between = [line for line in tail[:-1] if not line.startswith(".include")]
             with self.subTest(deck=deck):
-                self.assertEqual(tail, wanted)
+                self.assertEqual([line for line in tail if line.startswith(".include")], wanted)
+                self.assertEqual(tail[-1], ".end")
+                self.assertTrue(all(line in (".control", ".endc") or line.startswith("set ")
+                                    for line in between), between)
                 for name in scripts:
                     self.assertTrue((ROOT / "benches" / "measure" / f"{name}.ngspice").exists())
 

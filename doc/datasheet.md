@@ -12,10 +12,11 @@ counter that allows asynchronous latching, follows Kleinfelder, Levi and Milgrom
 
 The figures below come from the sign-off run tabulated in [Figures](figures.md), which is
 generated from the reports of `signoff run` on each configuration and from its testbenches' logs,
-unless a figure names another run. In that run the comparator and the storage cell are simulated
-from their extracted layouts, and the bias block and the ramp generator, which are not drawn,
-from their schematics. Linearity comes from the real-number model. The crossings of the
-specification's ranges that the sign-off corners leave out are in [Crossings](crossings.md).
+unless a figure names another run. In that run every analog block is simulated from its extracted
+layout. Linearity comes from the real-number model. The supplies apart are in [Supply
+crossings](supply-crossings.md), and the other crossings of the specification's ranges that the
+sign-off corners leave out are in [Crossings](crossings.md), from an earlier run whose commit it
+names, before the blocks were drawn and the level shifters added.
 
 ## Blocks
 
@@ -52,8 +53,8 @@ specification's ranges that the sign-off corners leave out are in [Crossings](cr
 
 ## Operation
 
-While en is low the analog blocks are powered down: vbp and vbpc are pulled to VDDA, the NMOS
-mirror gates are grounded, and the reference path is open, so the reference draws only the pin's
+While en is low the analog blocks are powered down: vbp, vbpc and vbc are pulled to VDDA, the
+NMOS mirror gates are grounded, and the reference path is open, so the reference draws only the pin's
 leakage and its line charges to VDDA. At 500 nA a 1 pF line takes about 5 us to get there after
 the supplies come up. The wake figures are taken from a settled power-down, while the channel
 deck wakes 0.5 us after the supplies, with the line still charging. When en rises the channel tracks
@@ -66,6 +67,17 @@ clocks later. The channel then tracks its input for 120 clocks (N_SAMPLE) and ho
 next conversion if one was asked for, or goes on tracking in IDLE. The ports of the logic and its
 timing constraints are given in Conversion control, the description of the logic beside its
 sources.
+
+### Supplies
+
+VDDA and VDDD are independent, each anywhere from 1.08 to 1.32 V. pd, smp and rst reach the
+analog blocks through level shifters (rs_shift) into VDDA, and cmp returns through a kit buffer on
+VDDD. While VDDD is below about 0.6 V (0.8 V at ss_cold) with VDDA up, each shifter holds its
+output high, so pd and rst stay asserted and the channel stays powered down whatever order the
+supplies come up in, and if VDDD drops. A shifter whose output was low is asserted within 0.22 us
+after VDDD has fallen below 0.3 V. While VDDD passes 0.4 to 0.55 V the shifters draw microamperes
+from VDDA for about 2 us of a 10 us ramp (see Known limits). TRIM[3:0] must be tied to VDDA or
+VSS, since a high from VDDD below VDDA leaks through the trim switches.
 
 ### Starting a conversion
 
@@ -158,28 +170,49 @@ the supplies come up, once the reference line has charged to VDDA.
 
 ## Layout
 
-The comparator, the storage cell and the ramp generator are drawn by klayout.db scripts in
-layout/ from the PDK's device cells and simulated from their extracted layouts. The preamp's
-input pair is a common-centroid array (ABBA over BAAB) of 2.25 um fingers with dummies at both
-row ends, its mirror load a 2 x 2 cross. The ramp's 52 unit sources stand in one column in
-common-centroid order with a dummy at each end, and its 16 capacitor units are a 4 x 4 array
-inside a ring of 20 dummy units whose plates are tied to VSS. The bias block is not drawn, so the
-channel's area is not known yet.
+Every analog block is drawn by a klayout.db script in layout/ from the PDK's device cells and is
+simulated from its extracted layout (capacitance only). The ramp's 52 source units stand in one
+common-centroid column with a dummy at each end, and its 16 capacitor units form a 4 x 4 array
+inside a ring of 20 dummy units on vss. The bias block's 1:2 NMOS mirror is placed dummy, A,
+diode, B, dummy, and its PMOS diode is 47 of the ramp's source units with a dummy at each end.
+The preamp's input pair is a common-centroid array (ABBA over BAAB) of 2.25 um fingers with
+dummies at both row ends, its mirror load a 2 x 2 cross. A comb of three TopMetal2 strips on vss
+covers the storage cell, so no line above can couple into the floating hold node.
 
-| cell | width x height (um) | area (um2) | source |
-|---|---|---|---|
-| rs_preamp | 19.12 x 25.53 | 488 | drawn layout |
-| rs_stage2 | 14.86 x 9.93 | 148 | drawn layout |
-| rs_hold | 68.9 x 62.2 | 4286 | drawn layout |
-| rs_ramp | 412.4 x 272.0 | 112178 | drawn layout |
+| cell | width x height (um) | area (um2) |
+|---|---|---|
+| rs_ramp | 412.4 x 272.0 | 112,178 |
+| rs_bias | 177.2 x 33.6 | 5,958 |
+| rs_hold | 70.9 x 64.5 | 4,573 |
+| rs_preamp | 19.1 x 25.5 | 488 |
+| rs_stage2 | 14.9 x 9.9 | 148 |
+| rs_shift (three are placed) | 20.1 x 9.9 | 200 |
+| rs_control, routed by the OpenROAD flow | 164.0 x 164.0 | 26,889 |
+
+The channel's floorplan (`make floorplan`, layout/floorplan.py) places the drawn cells and the
+routed control as one macro: the ramp with its bias above it on the left, and on the right the
+control with the storage cell, the comparator and a column of the three shifters above it, each
+cell 2 um from the next for its straps. The channel is 578.4 x 307.6 um, 177,900 um2. The
+placement, the cell outlines and the control are taken from the layouts, while the wiring between
+the cells is not drawn and stands in the schematics as estimated wire loads, so the figure is a
+lower bound that the straps between cells may grow. In a sixteen-channel array the ramp and bias
+(126,900 um2 as placed) are shared, which is 7,930 um2 a channel beside the channel's own
+8,450 um2 of storage cell, comparator and shifters. The array's control is not built yet, so its
+share is not given.
+
+![Channel floorplan](rs_channel.png)
+
+![rs_ramp](rs_ramp.png)
+
+![rs_bias](rs_bias.png)
+
+![rs_hold](rs_hold.png)
 
 ![rs_preamp](rs_preamp.png)
 
 ![rs_stage2](rs_stage2.png)
 
-![rs_hold](rs_hold.png)
-
-![rs_ramp](rs_ramp.png)
+![rs_shift](rs_shift.png)
 
 ## Known limits
 
