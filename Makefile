@@ -96,7 +96,7 @@ crossings: all
 	python3 doc/figures.py --crossings
 
 # the two supplies 0.24 V apart either way at ff_hot and ss_cold, for the power-down and main
-# function rows, recorded in doc/supply-crossings.md
+# function rows and VDDD rising 10 us after VDDA, recorded in doc/supply-crossings.md
 supply-crossings: all
 	-signoff sim sweeps/crossings.toml powerdown powerup wake channel -j 3 --out build/signoff/crossings-split \
 	  --corner ff_hot_vdda_high,ff_hot_vddd_high,ss_cold_vdda_high,ss_cold_vddd_high
