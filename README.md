@@ -35,40 +35,39 @@ klayout.db script and simulated from its extracted layout.
 
 ## Results
 
-Figures of the sign-off run recorded in doc/figures.md (`signoff run signoff/channel.toml`, and
-the commit it names), at tt, ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C). The
-comparator and the storage cell are simulated from their extracted layouts, and the bias block
-and the ramp, which are not drawn yet, from their schematics.
+Figures of the sign-off run recorded in doc/figures.md (`signoff run` on each configuration in
+signoff/, in the CI run of the commit it names), at tt, ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff,
+1.32 V, 70 C). Every analog block is simulated from its extracted layout.
 
 | figure | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| INL, codes 128 to 1023 | at most 1 LSB | 0.21 | 0.19 | 0.31 | model at the trimmed slope |
-| DNL | at most 0.5 LSB | 0.31 | 0.25 | 0.37 | model at the trimmed slope |
+| INL, codes 128 to 1023 | at most 1 LSB | 0.22 | 0.18 | 0.31 | model at the trimmed slope |
+| DNL | at most 0.5 LSB | 0.31 | 0.25 | 0.43 | model at the trimmed slope |
 | missing codes | none | 0 | 0 | 0 | model at the trimmed slope |
-| code of 406 mV, slope 1.25 % slow | at most 1020 | 1006 | 993 | 1015 | model |
-| codes of 44 mV above the ramp's start, slope 1.25 % fast | at least 16 | 57 | 45 | 65 | model |
-| model against transistors | at most 1 LSB | 1 | 1 | 0 | model and channel deck |
-| second code's error, started from IDLE | at most 2 LSB (tt), 8 LSB | 0.2 | 5.8 | 5.2 | channel deck, trim 1000 |
-| comparator offset sigma | at most 3 mV | 2.03 | | | extracted comparator, 30 seeds |
-| comparator noise | at most 0.15 mV rms | 0.064 | 0.066 | 0.080 | extracted comparator, .noise estimate |
-| VDDA current converting, reference included | at most 8 uA | 3.76 | | | channel deck |
-| VDDA current in power-down, reference included | at most 50 nA | 1.09 | 0.22 | 18.6 | powerdown deck |
+| code of 406 mV, slope 1.25 % slow | at most 1020 | 1005 | 993 | 1014 | model |
+| codes of 44 mV above the ramp's start, slope 1.25 % fast | at least 16 | 56 | 44 | 65 | model |
+| model against transistors | at most 1 LSB | 0 | 0 | 1 | model and channel deck |
+| second code's error, started from IDLE | at most 2 LSB (tt), 8 LSB | 0.2 | 5.8 | 6.2 | channel deck, trim 1000 |
+| comparator offset sigma | at most 3 mV | 1.78 | | | extracted comparator, 30 seeds |
+| comparator noise | at most 0.15 mV rms | 0.064 | 0.066 | 0.078 | extracted comparator, .noise estimate |
+| VDDA current converting, reference included | at most 8 uA | 4.29 | | | channel deck |
+| VDDA current in power-down, reference included | at most 50 nA | 0.98 | 0.24 | 13.4 | powerdown deck |
 | enable to first conversion | at most 3 us | 2.37 | 2.37 | 2.37 | wake deck |
-| trip point and ramp at that start | within 1 LSB | 0.012 | 0.006 | 0.030 | wake deck |
-| gain error after trim | within 0.9 % | -0.003 | -0.54 | -0.76 | trim deck |
-| trim range beyond the nominal slope, up and down | at least 3.3 % | 15.6, 17.8 | 3.34, 26.4 | 29.0, 8.48 | trim deck |
-| held error after 120 clocks of a full-range step | at most 0.1 LSB | 0.000 | 0.028 | 0.000 | hold deck |
-| ramp start after any conversion, spread | at most 0.1 LSB | 0.000 | 0.009 | 0.000 | ramp_memory deck |
+| trip point and ramp at that start | within 1 LSB | 0.041 | 0.014 | 0.089 | wake deck |
+| gain error after trim | within 0.9 % | +0.45 | -0.21 | -0.51 | trim deck |
+| trim range beyond the nominal slope, up and down | at least 3.3 % | 16.1, 17.4 | 3.78, 26.1 | 29.3, 7.94 | trim deck |
+| held error after 120 clocks of a full-range step | at most 0.1 LSB | 0.005 | 0.029 | 0.000 | hold deck |
+| ramp start after any conversion, spread | at most 0.1 LSB | 0.001 | 0.008 | 0.001 | ramp_memory deck |
 | logic bench failures | none | 0 | | | RTL in Icarus, 1291 conversions |
 | gate-level failures | none | 0 | | | routed netlist in Icarus, 1206 conversions |
 | worst setup slack, slow and fast | at least 0 ns | 3.00, 3.59 | | | routed netlist, OpenSTA |
+| channel area | | 177,900 um2 | | | drawn cells and routed control placed (`make floorplan`) |
 
-The bias block and the ramp are simulated from their schematics, and the comparator and storage
-cell from their extracted layouts. The wake-up stretch goal of 1.5 us is missed (2.37 us), the
-bias settles within 0.05 % in 2.20 us at ff_hot against the 2.0 us planned, and the comparator's
-offset sigma of 2.03 mV is over its 2 mV budget, though within the specification's 3 mV. Over 30
-mismatch samples at ss_cold and ff_hot the trim leaves every part within 1.08 % of the nominal
-slope (`make trim-spread`, doc/trim-spread.md).
+The wake-up stretch goal of 1.5 us is missed (2.37 us), and the bias settles within 0.05 % in
+2.41 us at ff_hot against the 2.0 us planned. With VDDD rising 10 us after VDDA the level shifters
+draw up to 17.7 uA for about 2 us while VDDD passes 0.4 to 0.55 V, though pd and rst stay asserted
+(`make supply-crossings`, doc/supply-crossings.md). With VDDA and VDDD 0.24 V apart either way the
+channel's power-down, wake and conversion figures are in the same document.
 
 Open items, misses included, stand in signoff/pending, which CI prints. The datasheet
 (doc/datasheet.md) gives operation, timing and the remaining figures.
@@ -106,7 +105,7 @@ step. Each builds what it needs first.
 
 | command | does | time |
 |---|---|---|
-| `make channel-tt` | builds the control logic, the model's sweep and the drawn cells, and runs the channel deck at tt with every analog block extracted from its layout | CHANNEL_TT_TIME |
+| `make channel-tt` | builds the control logic, the model's sweep and the drawn cells, and runs the channel deck at tt with every analog block extracted from its layout | about 9 minutes |
 | `make test` | builds the test programs and runs the project's own tests (the test command) | about 1 minute |
 
 `make datasheet` installs the packages its plots import (doc/requirements.txt) into a virtual

@@ -105,42 +105,42 @@ rise after that. From IDLE a code comes at most 1149 clocks (18.4 us) after its 
 high gives conversions back to back. en low at any time returns the channel to OFF on the edge
 that samples it, clears the request and discards a conversion in progress.
 
-The code is the count at the comparator's edge. The ramp starts at about 21.4 mV at tt (17.4 to
-26.3 mV over the corners at their trim codes, the ramp current through the 20 kohm start
-resistor), and the comparator's delay of 98 to 138 ns (6 to 9 counts) moves every code up, so at
-tt a held input v converts to about (v - 21.4 mV)/LSB + 8. The code map is judged with the model
+The code is the count at the comparator's edge. The ramp starts at about 21.5 mV at tt (17.5 to
+26.5 mV over the corners at their trim codes, the ramp current through the 20 kohm start
+resistor), and the comparator's delay of 81 to 143 ns (5 to 9 counts) moves every code up, so at
+tt a held input v converts to about (v - 21.5 mV)/LSB + 7. The code map is judged with the model
 at the slope that a mismatched part keeps after trim, 1.25 % either side of the nominal (see
 Trim): 406 mV, which is 400 mV with 3 sigma of the 2 mV offset budget, converts at code 993 to
-1015 at the slowest slope, and 44 mV converts 45 to 65 codes above the code of an input at the
+1014 at the slowest slope, and 44 mV converts 44 to 65 codes above the code of an input at the
 ramp's start at the fastest (rows code_map_top and code_map_bottom). An input below the ramp's
 start reads as overflow, because the comparator is already high when the ramp is released.
 
 ## Trim
 
-The four trim pins set the ramp current alone, in steps of 2.23 % of the nominal current from
--17.8 % (0000) to +15.6 % (1111), with 1000 nominal at tt. The trim bench searches the codes
-at each corner (the end codes, 1000, and a walk from the code that a straight line through
-them gives) and reports the slope error left after trim (row trimmed_gain), and the
-range that the end codes leave beyond the nominal slope (rows trim_range_up and trim_range_down,
-each at least three sigma of the ramp current's mismatch). The untrimmed slope at 1000 is about
--10.4 % at ss_cold and +11.4 % at ff_hot, mostly from the capacitor's corners, and the search
-picks 1000 at tt, 1101 at ss_cold and 0011 at ff_hot (trim bench, schematic).
+The ramp's sources are 52 repeated units, so the four trim pins add 1, 2, 4 and 8 units to a base
+of 37 and set the ramp current alone, in steps of exactly 1/45 (2.22 %) of the code-1000 current,
+from -17.8 % (0000) to +15.6 % (1111). The bias block's PMOS diode is built from the same unit,
+so the units track it over the corners. The trim bench searches the codes at each corner (the end
+codes, 1000, and a walk from the code that a straight line through them gives) and reports the
+slope error left after trim (row trimmed_gain), and the range that the end codes leave beyond the
+nominal slope (rows trim_range_up and trim_range_down, each at least three sigma of the ramp
+current's mismatch). The untrimmed slope at 1000 is +0.46 % at tt, -10.2 % at ss_cold and
++11.9 % at ff_hot, mostly from the capacitor's corners (trim bench, extracted layouts).
 
 | corner | code | error after trim | range left beyond the nominal slope |
 |---|---|---|---|
-| tt | 1000 | -0.003 % | +15.6 % and -17.8 % |
-| ss_cold | 1101 | -0.54 % | +3.34 % at 1111 |
-| ff_hot | 0011 | -0.76 % | -8.48 % at 0000 |
+| tt | 1000 | +0.45 % | +16.1 % and -17.4 % |
+| ss_cold | 1101 | -0.21 % | +3.78 % at 1111 |
+| ff_hot | 0011 | -0.51 % | -7.94 % at 0000 |
 
-Over 30 fixed mismatch samples of the channel's own devices (`make trim-spread`, schematic,
-recorded in [Trim over mismatch](trim-spread.md)), the slope at 1000 has a sigma of 0.70 % at
-ss_cold and 0.84 % at ff_hot, the search never needs an end code, and the error after trim lies
-between -1.08 % and +0.95 %. The code map is therefore judged at 1.25 % either side of the
-nominal slope (see Operation). The step is a little above the 2.05 % first planned because the
-reference's common-gate stage leaves the ramp current 1.6 % lower at ss_cold than at tt, and
-2.23 % is the step that reaches the nominal slope there with three sigma of the earlier 1.09 %
-mismatch estimate to spare while the nominal corners land within 0.9 % of a code. A reference
-that loses 5.5 % in a 20 Mohm shunt, a crossing at tt, is trimmed to +1.02 % only, since a code
+Over 30 fixed mismatch samples of the channel's own devices with the former, non-unit sources
+(`make trim-spread`, schematic, recorded in [Trim over mismatch](trim-spread.md) with its
+commit), the slope at 1000 had a sigma of 0.70 % at ss_cold and 0.84 % at ff_hot, and the error
+after trim lay between -1.08 % and +0.95 %. The unit sources were not run over mismatch; by their
+areas the sources alone add about 0.46 % of sigma where the former ones added 0.27 % (operating
+point over 30 seeds at tt, 1.17 % against 1.11 % with the bias included). The code map is judged
+at 1.25 % either side of the nominal slope (see Operation). A reference that loses 5.5 % in a
+20 Mohm shunt, a crossing at tt, was trimmed to +1.02 % only with the former sources, since a code
 falls up to half a step from any slope that is not one of the nominal corners'.
 
 ## Linearity and noise
@@ -148,8 +148,12 @@ falls up to half a step from any slope that is not one of the nominal corners'.
 INL and DNL come from the real-number model swept in 1/16 LSB steps with noise off, against a
 best-fit line over codes 128 to 1023, worst over four patterns of the fifteen load comparators
 (spread from 50 to 400 mV, and all at 50, 225 and 400 mV). Each load that trips takes about
-7 uV from the ramp at tt (6 to 9 uV over the corners), so fifteen loads tripping together leave a
-DNL of about 0.3 LSB, the largest term. The model's parameters are taken at each corner from the block benches (the ramp's start,
+7.6 uV from the ramp at tt (5.9 to 10.1 uV over the corners), so fifteen loads tripping together
+leave a DNL of 0.25 to 0.43 LSB, the largest term. The channel's own comparator, which takes its
+bias from the block that biases the ramp as every channel of an array will, gives the ramp the
+same step as a load to within 0.05 uV, since its tail and load hang on vbc rather than on the
+ramp's vbp (ramp bench, ramp_own_step_uv), and the model takes the larger of the two. The
+model's parameters are taken at each corner from the block benches (the ramp's start,
 slope, curvature and step per load, and the comparator's offset, delay and held-node shift
 against level), and the model is held within 1 LSB of the transistors on the channel's two
 conversions. The comparator's input-referred noise, an estimate from .noise over 1 kHz to 1 GHz,
@@ -161,12 +165,14 @@ is reported by the model as a transition noise of about 0.2 LSB rms.
 
 ## Power
 
-The analog supply draws about 3.8 uA while converting at tt (the 500 nA reference, now drawn
-from VDDA, and the bias's own 1.07 uA, ramp 1.0 uA, preamp 1.05 uA, stage 2 up to 0.3 uA once
-tripped). In power-down each block stays under 5 nA at every corner, the reference path is open
-so the reference adds only the pin's leakage, and the channel with its three VDDA buffers draws
-18.6 nA at ff_hot, where the buffers take most of it. These currents are read 7 to 9 us after
-the supplies come up, once the reference line has charged to VDDA.
+The analog supply draws 4.29 uA while converting at tt (3.99 uA at ss_cold, 4.75 uA at ff_hot):
+the 500 nA reference drawn from VDDA, the bias block's own 1.5 uA with its comparator leg, the
+ramp's 1.0 uA, the preamp's 1.2 uA and stage 2 up to 0.3 uA once tripped (channel deck). In
+power-down each block stays under 5 nA at every corner, the reference path is open so the
+reference adds only the pin's leakage, and the channel draws 0.98 nA at tt, 0.24 nA at ss_cold and
+13.4 nA at ff_hot (powerdown deck). These currents are read 7 to 9 us after the supplies come up,
+once the reference line has charged to VDDA. With the supplies 0.24 V apart either way the
+figures are in [Supply crossings](supply-crossings.md).
 
 ## Layout
 
@@ -219,9 +225,10 @@ share is not given.
 | item | state |
 |---|---|
 | wake-up stretch goal of 1.5 us | not met: 2.37 us, set by the 144 clocks of tracking at wake-up |
-| storage-cell droop at ff_hot | 0.35 LSB against the specification's 0.5 LSB, above the 0.25 LSB that was planned |
-| bias wake-up at ff_hot | the ramp current settles within 0.05 % 2.20 us after power-down is released at ff_hot (2.05 us at tt), against the 2.0 us planned, because the reference line stands at VDDA while the path is open; at the first conversion start (2.37 us) the trip point and ramp are within 0.03 LSB of their settled values |
-| comparator offset against its budget | 2.03 mV sigma over 30 samples at tt against the 2 mV budget that the code map assumes (the specification's limit is 3 mV); the same comparator gave 1.39 mV on another draw of the samples |
+| bias wake-up | the ramp current settles within 0.05 % 2.24 us after power-down is released at tt (2.15 us at ss_cold, 2.41 us at ff_hot), against the 2.0 us planned, because the reference line stands at VDDA while the path is open and the unit diode puts 122 um2 of gate on vbp; at the first conversion start (2.37 us) the trip point and ramp are within 0.09 LSB of their settled values |
+| VDDD rising after VDDA | pd and rst stay asserted, but while VDDD passes 0.4 to 0.55 V the three level shifters draw up to 17.7 uA from VDDA at ff_hot and 7.7 uA at ss_cold for about 2 us of a 10 us ramp (worst 1 us mean, sign-off run of the channel at commit 0b39d28), against the 50 nA of power-down; before and after the changeover the channel draws its power-down current |
+| storage-cell droop at ff_hot | 0.34 LSB against the specification's 0.5 LSB, above the 0.25 LSB that was planned |
+| trim over mismatch with the unit sources | not run; the 30-sample run is from the former sources |
 | control logic in the channel decks | simulated as RTL through d_cosim; the routed netlist is simulated at gate level only in its own bench (Icarus with the kit's cell models and the flow's SDF, cmp swept across the window's edges), not inside the analog decks |
 | checks not run | antenna rules on the drawn cells (the flow checks antennas on the routed control logic only), metal density, and wire resistance: the drawn cells are extracted with capacitance only |
-| bias and ramp layout | not drawn |
+| channel area | the wiring between the placed cells is not drawn, and the sixteen-channel array's control is not built |
