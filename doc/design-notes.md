@@ -388,6 +388,18 @@ above the pair's flip at every corner, and in this kit long devices have lower t
 tunnel through the gate (an NMOS leaks about 7 nA/um2 at 1.32 V and 70 C), so weak devices must
 be short and stacked.
 
+**Unit devices doubled the channel deck's time.** With the bias and ramp drawn from 0.2 um units
+the extracted channel holds about 330 more transistors, and the channel deck took 8.4 min at tt
+against 3.6 to 4.5 min (`make channel-tt`). The model's and the agreement's commands now run
+their offset, noise and channel decks beside the trim, ramp and delay chain. The power-up deck
+took 10 min a corner at ff_hot and ss_cold and over 30 min at tt in the sign-off run, so it moved
+from sign-off to `make supply-crossings`.
+
+**The ramp deck broke the deck-order test.** Measuring the channel's own step with the same
+script as the loads' put a control block that sets the script's variables between its two
+includes, and the test that every deck ends with its measurement scripts failed. The test now
+allows a control block of set commands between two includes.
+
 ## Layout
 
 **Off-grid contacts in the preamp.** Contact positions along the poly buses were computed by
