@@ -347,6 +347,18 @@ deck now stops at 18 us, 0.7 us after its last read (the settled conversion's co
 ss_cold, 17.3 us), not 20 us. A first cut at 17.2 us was made from the last ramp read alone and
 lost that edge at ss_cold in a clean-clone CI run.
 
+**Unit devices doubled the channel deck's time.** With the bias and ramp drawn from 0.2 um units
+the extracted channel holds about 330 more transistors, and the channel deck took 8.4 min at tt
+against 3.6 to 4.5 min (`make channel-tt`). The model's and the agreement's commands now run
+their offset, noise and channel decks beside the trim, ramp and delay chain. The power-up deck
+took 10 min a corner at ff_hot and ss_cold and over 30 min at tt in the sign-off run, so it moved
+from sign-off to `make supply-crossings`.
+
+**The ramp deck broke the deck-order test.** Measuring the channel's own step with the same
+script as the loads' put a control block that sets the script's variables between its two
+includes, and the test that every deck ends with its measurement scripts failed. The test now
+allows a control block of set commands between two includes.
+
 ## Level shifters
 
 **A pull-up gated by VDDD alone leaked.** The detector's first pull-up, a PMOS from VDDA gated by
@@ -387,18 +399,6 @@ not drawn, and the row stays open. Gating xresetn removes the fight only if the 
 above the pair's flip at every corner, and in this kit long devices have lower thresholds and
 tunnel through the gate (an NMOS leaks about 7 nA/um2 at 1.32 V and 70 C), so weak devices must
 be short and stacked.
-
-**Unit devices doubled the channel deck's time.** With the bias and ramp drawn from 0.2 um units
-the extracted channel holds about 330 more transistors, and the channel deck took 8.4 min at tt
-against 3.6 to 4.5 min (`make channel-tt`). The model's and the agreement's commands now run
-their offset, noise and channel decks beside the trim, ramp and delay chain. The power-up deck
-took 10 min a corner at ff_hot and ss_cold and over 30 min at tt in the sign-off run, so it moved
-from sign-off to `make supply-crossings`.
-
-**The ramp deck broke the deck-order test.** Measuring the channel's own step with the same
-script as the loads' put a control block that sets the script's variables between its two
-includes, and the test that every deck ends with its measurement scripts failed. The test now
-allows a control block of set commands between two includes.
 
 ## Layout
 
