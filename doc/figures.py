@@ -119,7 +119,9 @@ def table(config, folder, whole_run, benches=()):
                 text = value_text(found[0])
             else:
                 text = f"{value_text(min(found))} to {value_text(max(found))}"
-            if not row.get("stretch") and any(outside(row, value) for value in found):
+            if "corners" in row and corner not in row["corners"]:
+                text += " (not judged at this corner)"
+            elif not row.get("stretch") and any(outside(row, value) for value in found):
                 text += " (missed)"
             cells.append(text)
         netlists = {record["netlist"] for record in records if record.get("netlist")}

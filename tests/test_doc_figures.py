@@ -64,6 +64,29 @@ class TrimSpreadTest(unittest.TestCase):
 
 
 
+class TableTest(unittest.TestCase):
+    def test_row_held_at_one_corner_is_not_judged_at_another(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            config = folder / "case.toml"
+            config.write_text('[[corner]]\nname = "tt"\n\n[[corner]]\nname = "hot"\n\n'
+                              '[[spec]]\nname = "typical"\nfigure = "deck.err"\nmax = 2.0\n'
+                              'corners = ["tt"]\n\n'
+                              '[[spec]]\nname = "everywhere"\nfigure = "deck.err"\nmax = 2.0\n')
+            (folder / "spec").mkdir()
+            (folder / "spec" / "values.csv").write_text(
+                "row,where,value,unit,netlist\n"
+                "typical,tt,1.5,LSB,schematic\ntypical,hot,5.0,LSB,schematic\n"
+                "everywhere,tt,1.5,LSB,schematic\neverywhere,hot,5.0,LSB,schematic\n")
+            lines = figures.table(config, folder, False, ("deck",))
+        typical = next(line for line in lines if line.startswith("| typical "))
+        everywhere = next(line for line in lines if line.startswith("| everywhere "))
+        self.assertIn("| 5 (not judged at this corner) |", typical)
+        self.assertNotIn("missed", typical)
+        self.assertIn("| 5 (missed) |", everywhere)
+        self.assertNotIn("| 1.5 (missed) |", everywhere)
+
+
 class OutsideTest(unittest.TestCase):
     def test_limits_either_side(self):
         self.assertTrue(figures.outside({"max": 2.0}, 2.2))

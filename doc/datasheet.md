@@ -79,6 +79,13 @@ after VDDD has fallen below 0.3 V. While VDDD passes 0.4 to 0.55 V the shifters 
 from VDDA for about 2 us of a 10 us ramp (see Known limits). TRIM[3:0] must be tied to VDDA or
 VSS, since a high from VDDD below VDDA leaks through the trim switches.
 
+With the supplies 0.24 V apart either way at ff_hot and ss_cold ([Supply
+crossings](supply-crossings.md), every block extracted), the channel draws 15.0 nA in power-down
+at ff_hot with VDDA at 1.32 V and VDDD at 1.08 V (11.0 nA the other way, 0.35 and 0.23 nA at
+ss_cold), wakes with its trip point and ramp within 0.09 LSB of their settled values at the first
+conversion start, and converts 50 and 70 mV with a step error of 4.8 to 6.2 LSB at trim 1000,
+within the 8 LSB of the corners.
+
 ### Starting a conversion
 
 A start is a clock edge that samples start high after one that sampled it low. Every conversion
@@ -226,7 +233,7 @@ share is not given.
 |---|---|
 | wake-up stretch goal of 1.5 us | not met: 2.37 us, set by the 144 clocks of tracking at wake-up |
 | bias wake-up | the ramp current settles within 0.05 % 2.24 us after power-down is released at tt (2.15 us at ss_cold, 2.41 us at ff_hot), against the 2.0 us planned, because the reference line stands at VDDA while the path is open and the unit diode puts 122 um2 of gate on vbp; at the first conversion start (2.37 us) the trip point and ramp are within 0.09 LSB of their settled values |
-| VDDD rising after VDDA | pd and rst stay asserted, but while VDDD passes 0.4 to 0.55 V the three level shifters draw up to 17.7 uA from VDDA at ff_hot and 7.7 uA at ss_cold for about 2 us of a 10 us ramp (worst 1 us mean, sign-off run of the channel at commit 0b39d28), against the 50 nA of power-down; before and after the changeover the channel draws its power-down current |
+| VDDD rising after VDDA | pd and rst stay asserted, but while VDDD passes 0.4 to 0.55 V the three level shifters draw up to 17.7 uA from VDDA at ff_hot and 7.7 uA at ss_cold for about 2 us of a 10 us ramp (worst 1 us mean, sign-off run of the channel at commit 0b39d28), and 7.4 to 19.6 uA with the supplies apart ([Supply crossings](supply-crossings.md)), against the 50 nA of power-down; before and after the changeover the channel draws its power-down current |
 | storage-cell droop at ff_hot | 0.34 LSB against the specification's 0.5 LSB, above the 0.25 LSB that was planned |
 | trim over mismatch with the unit sources | not run; the 30-sample run is from the former sources |
 | control logic in the channel decks | simulated as RTL through d_cosim; the routed netlist is simulated at gate level only in its own bench (Icarus with the kit's cell models and the flow's SDF, cmp swept across the window's edges), not inside the analog decks |
