@@ -1,12 +1,18 @@
+import fcntl
 import os
 import sys
+import tempfile
 
 import klayout.db as db
 
 kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path.append(os.path.join(kit, "python"))
 sys.path.append(os.path.join(kit, "python/pycell4klayout-api/source/python"))
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+# The kit's PCell library writes and then removes one fixed file under /tmp as it
+# loads, so two layout scripts that load it at once can fail. The load is locked.
+with open(os.path.join(tempfile.gettempdir(), "rutile_slope_pycell.lock"), "w") as lock:
+    fcntl.flock(lock, fcntl.LOCK_EX)
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 layers = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m1pin": (8, 2),

@@ -37,7 +37,10 @@ klayout.db script and simulated from its extracted layout.
 
 Figures of the sign-off run recorded in doc/figures.md (`signoff run` on each configuration in
 signoff/, in the CI run of the commit it names), at tt, ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff,
-1.32 V, 70 C). Every analog block is simulated from its extracted layout.
+1.32 V, 70 C). Every analog block is simulated from its extracted layout. The channel's verdict
+in that run was FAIL, because the planted stage-2 fault's layout build failed when two fault
+builds loaded the kit's PCell library at once (see the design notes), and its rows were open with
+bias_wake alone missed.
 
 | figure | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|

@@ -436,6 +436,13 @@ column. That column now stands 1 um further out, clear of either switch, and the
 sits outside the switch row with its gate taken out beside its drain, so the fault resizes it in
 place.
 
+**Two fault builds raced in the kit's PCell library.** Once the ramp's planted fault rebuilt its
+layout, sign-off built it beside the stage-2 fault's layout, and the kit's PCell library, which
+writes and removes one fixed file under /tmp as it loads, failed in one of them
+(FileNotFoundError for /tmp/via_stack_code_pre.py), so the stage-2 fault counted as an error and
+the channel's CI verdict was FAIL at f9aa8b5. layout/shapes.py holds a file lock while the
+library loads.
+
 ## Planted faults
 
 **The cascode fault of the plan is not caught.** With the ramp cascodes' gates tied to vbp, the
