@@ -173,8 +173,8 @@ def load_step(step_uv, own_step_uv):
     """A load's step on the ramp, the larger of the ramp deck's two.
 
     The loads, on a bias of their own, give the step through their inputs alone.
-    The channel's own comparator shares its bias with the ramp, as every channel of
-    an array will, so its step also holds what passes through the bias."""
+    The channel's own comparator takes its bias from the block that biases the ramp,
+    so its step also holds what passes through the bias."""
     return own_step_uv if abs(own_step_uv) > abs(step_uv) else step_uv
 
 

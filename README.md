@@ -57,7 +57,7 @@ bias_wake alone missed.
 | VDDA current in power-down, reference included | at most 50 nA | 0.98 | 0.24 | 13.4 | powerdown deck |
 | enable to first conversion | at most 3 us | 2.37 | 2.37 | 2.37 | wake deck |
 | trip point and ramp at that start | within 1 LSB | 0.041 | 0.014 | 0.089 | wake deck |
-| gain error after trim | within 0.9 % | +0.45 | -0.21 | -0.51 | trim deck |
+| gain error after trim, code chosen at each corner | within 0.9 % | +0.45 | -0.21 | -0.51 | trim deck |
 | trim range beyond the nominal slope, up and down | at least 3.3 % | 16.1, 17.4 | 3.78, 26.1 | 29.3, 7.94 | trim deck |
 | held error after 120 clocks of a full-range step | at most 0.1 LSB | 0.005 | 0.029 | 0.000 | hold deck |
 | ramp start after any conversion, spread | at most 0.1 LSB | 0.001 | 0.008 | 0.001 | ramp_memory deck |

@@ -4,8 +4,8 @@ Rutile-slope is one channel of a 10-bit single-slope digitiser for a particle-de
 chip, on IHP SG13G2 with sg13_lv devices. The input is held on a 5.6 pF storage capacitor, a ramp
 rises past it at 24.414 mV/us, and the comparator's rising edge latches a Gray-coded count of the
 62.5 MHz clock. One LSB is 390.625 uV and one count of 16 ns, so the 1024 counts of a conversion
-take 16.384 us and span 400 mV. The ramp, its bias and the counter are meant to be shared by
-sixteen channels, and the channel's testbenches load the ramp with fifteen more comparators. The
+take 16.384 us and span 400 mV. The ramp and the counter are meant to be shared by sixteen
+channels, and the channel's testbenches load the ramp with fifteen more comparators. The
 technique, a modified single-slope conversion per channel with a shared ramp and a Gray-code
 counter that allows asynchronous latching, follows Kleinfelder, Levi and Milgrome, "Toward a
 62.5 MHz Analog Virtual Pipeline Integrated Data Acquisition System", sections 6 and 7.
@@ -38,7 +38,7 @@ names, before the blocks were drawn and the level shifters added.
 | vdda | supply | | analog supply, 1.08 to 1.32 V |
 | vddd | supply | | logic supply, 1.08 to 1.32 V, independent of vdda |
 | vss | supply | | ground |
-| iref | input | VDDA | 500 nA reference current, sourced into the pin from VDDA; in power-down the path is open and the pin rises to VDDA |
+| iref | input | VDDA | 500 nA reference current, sourced into the pin from VDDA; in power-down the path is open and the pin rises to VDDA; the wake figures hold for a line of 1 pF |
 | trim0 to trim3 | input | VDDA | static slope trim, trim3 the most significant, 1000 nominal; tied to vdda or vss, never driven from VDDD |
 | vin | input | analog | held input, 50 to 400 mV |
 | ramp | output | analog | the ramp, for the channels that share it |
@@ -56,7 +56,9 @@ names, before the blocks were drawn and the level shifters added.
 While en is low the analog blocks are powered down: vbp, vbpc and vbc are pulled to VDDA, the
 NMOS mirror gates are grounded, and the reference path is open, so the reference draws only the pin's
 leakage and its line charges to VDDA. At 500 nA a 1 pF line takes about 5 us to get there after
-the supplies come up. The wake figures are taken from a settled power-down, while the channel
+the supplies come up. The wake figures are for that 1 pF line. A larger line holds more charge at
+VDDA, which overdrives the mirror at wake-up, and a 10 pF line leaves the bias unsettled at the
+first conversion start. The wake figures are taken from a settled power-down, while the channel
 deck wakes 0.5 us after the supplies, with the line still charging. When en rises the channel tracks
 its input for 144 clocks, holds it for two, and releases the ramp. With start high when en rises,
 the first conversion starts 147 clocks (2.352 us) after the first clock edge that sees en high.
@@ -102,10 +104,10 @@ the last of them.
 | SAMPLE | merges with the request and restarts the tracking count | 120 clocks after the start |
 | HOLD, CONVERT, CLOSE, DONE | is held for the SAMPLE that follows DONE | 120 clocks after the next valid rise |
 
-The 120 clocks of tracking take a 50 to 400 mV step of vin, either way, to within 0.028 LSB at
-ss_cold and far less at tt and ff_hot (row hold_tracking), and the ramp starts within 0.009 LSB
-of the same level after a full-scale conversion, an overflow or a long reset (row ramp_memory),
-so no code depends on the conversion before it.
+The 120 clocks of tracking take a 50 to 400 mV step of vin, from a 2 kohm source, either way, to
+within 0.029 LSB at ss_cold and far less at tt and ff_hot (row hold_tracking), and the ramp starts
+within 0.009 LSB of the same level after a full-scale conversion, an overflow or a long reset (row
+ramp_memory), so no code depends on the conversion before it.
 
 valid falls on the edge where smp falls, and the code of a request comes with the first valid
 rise after that. From IDLE a code comes at most 1149 clocks (18.4 us) after its start. start held
@@ -116,11 +118,12 @@ The code is the count at the comparator's edge. The ramp starts at about 21.5 mV
 26.5 mV over the corners at their trim codes, the ramp current through the 20 kohm start
 resistor), and the comparator's delay of 81 to 143 ns (5 to 9 counts) moves every code up, so at
 tt a held input v converts to about (v - 21.5 mV)/LSB + 7. The code map is judged with the model
-at the slope that a mismatched part keeps after trim, 1.25 % either side of the nominal (see
-Trim): 406 mV, which is 400 mV with 3 sigma of the 2 mV offset budget, converts at code 993 to
-1014 at the slowest slope, and 44 mV converts 44 to 65 codes above the code of an input at the
-ramp's start at the fastest (rows code_map_top and code_map_bottom). An input below the ramp's
-start reads as overflow, because the comparator is already high when the ramp is released.
+at the slope that a mismatched part keeps when trimmed at its own supply and temperature, 1.25 %
+either side of the nominal (see Trim): 406 mV, which is 400 mV with 3 sigma of the 2 mV offset
+budget, converts at code 993 to 1014 at the slowest slope, and 44 mV converts 44 to 65 codes above
+the code of an input at the ramp's start at the fastest (rows code_map_top and code_map_bottom).
+An input below the ramp's start reads as overflow, because the comparator is already high when
+the ramp is released.
 
 ## Trim
 
@@ -140,6 +143,10 @@ current's mismatch). The untrimmed slope at 1000 is +0.46 % at tt, -10.2 % at ss
 | ss_cold | 1101 | -0.21 % | +3.78 % at 1111 |
 | ff_hot | 0011 | -0.51 % | -7.94 % at 0000 |
 
+Each code is chosen at the corner's own supply and temperature. The ramp current moves with
+VDDA, so a code chosen once at 27 C and 1.2 V and held does not keep the error within 0.9 %, and
+at ss_cold such a part is more than 0.9 % slow.
+
 Over 30 fixed mismatch samples of the channel's own devices with the former, non-unit sources
 (`make trim-spread`, schematic, recorded in [Trim over mismatch](trim-spread.md) with its
 commit), the slope at 1000 had a sigma of 0.70 % at ss_cold and 0.84 % at ff_hot, and the error
@@ -154,12 +161,14 @@ falls up to half a step from any slope that is not one of the nominal corners'.
 
 INL and DNL come from the real-number model swept in 1/16 LSB steps with noise off, against a
 best-fit line over codes 128 to 1023, worst over four patterns of the fifteen load comparators
-(spread from 50 to 400 mV, and all at 50, 225 and 400 mV). Each load that trips takes about
-7.6 uV from the ramp at tt (5.9 to 10.1 uV over the corners), so fifteen loads tripping together
-leave a DNL of 0.25 to 0.43 LSB, the largest term. The channel's own comparator, which takes its
-bias from the block that biases the ramp as every channel of an array will, gives the ramp the
-same step as a load to within 0.05 uV, since its tail and load hang on vbc rather than on the
-ramp's vbp (ramp bench, ramp_own_step_uv), and the model takes the larger of the two. The
+(spread from 50 to 400 mV, and all at 50, 225 and 400 mV). These figures hold with the load
+comparators biased apart from the channel's own comparator, as in the testbenches. Comparators
+that share one vbc move each other's trip when several trip together, which the model leaves
+out. Each load that trips takes about 7.6 uV from the ramp at tt (5.9 to 10.1 uV over the
+corners), so fifteen loads tripping together leave a DNL of 0.25 to 0.43 LSB, the largest term.
+The channel's own comparator, which takes its bias from the block that biases the ramp, gives the
+ramp the same step as a load to within 0.05 uV, since its tail and load hang on vbc rather than on
+the ramp's vbp (ramp bench, ramp_own_step_uv), and the model takes the larger of the two. The
 model's parameters are taken at each corner from the block benches (the ramp's start,
 slope, curvature and step per load, and the comparator's offset, delay and held-node shift
 against level), and the model is held within 1 LSB of the transistors on the channel's two
@@ -210,8 +219,9 @@ placement, the cell outlines and the control are taken from the layouts, while t
 the cells is not drawn and stands in the schematics as estimated wire loads, so the figure is a
 lower bound that the straps between cells may grow. In a sixteen-channel array the ramp and bias
 (126,900 um2 as placed) are shared, which is 7,930 um2 a channel beside the channel's own
-8,450 um2 of storage cell, comparator and shifters. The array's control is not built yet, so its
-share is not given.
+8,450 um2 of storage cell, comparator and shifters. That share counts the whole bias block,
+though the linearity figures hold only while no other comparator shares the channel's vbc (see
+Linearity and noise). The array's control is not built yet, so its share is not given.
 
 ![Channel floorplan](rs_channel.png)
 
