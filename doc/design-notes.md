@@ -359,6 +359,17 @@ script as the loads' put a control block that sets the script's variables betwee
 includes, and the test that every deck ends with its measurement scripts failed. The test now
 allows a control block of set commands between two includes.
 
+**Wake and power-down decks past their time-outs on a slower host.** A clean-clone run of .ci/run
+at the commit that bounded the datasheet's trim, shared-bias, tracking and wake statements, whose
+circuits and benches equal the last passing run's, took 72 minutes on a slower host. Its channel
+deck took 16 min at tt and 21 min at ff_hot, where `make channel-tt` had taken 8.4. The wake deck
+ran past its 20 minutes at all three corners and the power-down deck past 30 minutes at tt, so
+their rows gave no value and the channel's verdict was FAIL. Run on that host with at most one
+other deck beside them, the wake deck at tt took 22 minutes and the power-down deck at tt
+29.5 minutes, and both gave the sign-off run's figures (0.041 LSB and 0.98 nA). The wake and
+channel decks now have 45 minutes and the power-down deck 60, so a run that has not hung still
+finishes under CI's load.
+
 ## Level shifters
 
 **A pull-up gated by VDDD alone leaked.** The detector's first pull-up, a PMOS from VDDA gated by
